@@ -1,0 +1,131 @@
+"""Wide-linear-range OTA layout"""
+
+import math
+import re
+from pathlib import Path
+
+from echolattice.devices import DeviceLibrary
+from echolattice.prim.draw import Canvas, new_layout
+from echolattice.prim.floor import RingSpec, assemble
+from echolattice.prim.pair import diff_pair
+from echolattice.prim.patterns import interleave, split_counts
+from echolattice.prim.row import GAP, Unit, make_row
+
+NAME = "wlr_ota"
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IB")
+MAX_ROW_WIDTH = 150.0
+
+# Instance groups, bottom row first
+NMOS_MIRRORS = ("XND1", "XNO1", "XND2", "XNO2")
+NMOS_UPPER = ("XBU1", "XBU2", "XNC1", "XNC2")
+PAIR = ("XMA", "XMB")
+PMOS_ROWS = ("XPB1", "XPB2", "XPT1", "XPT2", "XPM1", "XPC1", "XPM2", "XPC2")
+DEVICE_LINE = re.compile(r"^(X\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(sky130_fd_pr__[pn]fet_01v8)\s+(.*)$", re.IGNORECASE)
+
+
+def read_sizes(netlist):
+    """Instances of the block's subcircuit with model, nets and sizes."""
+    try:
+        from echolattice.netlist import sizes
+    except ImportError:
+        sizes = None
+    if sizes is not None:
+        return sizes(netlist)
+    found = {}
+    for line in Path(netlist).read_text().splitlines():
+        match = DEVICE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, d, g, s, b, model, rest = match.groups()
+        params = {k.lower(): float(v) for k, v in re.findall(r"(\w+)=([\d.eE+-]+)", rest)}
+        found[name.upper()] = {"model": model, "nets": (d, g, s, b), "w": params["w"], "l": params["l"],
+                               "nf": int(params.get("nf", 1)), "mult": int(params.get("mult", params.get("m", 1)))}
+    return found
+
+
+def _kind(model):
+    return "pmos" if "pfet" in model else "nmos"
+
+
+def _rows_for(kit, library, sizes, names, rails):
+    """Interleaved rows of the named instances, folded to the row width limit."""
+    devices = {}
+    counts = {}
+    for name in names:
+        item = sizes[name]
+        cell = library.mos(_kind(item["model"]), item["w"], item["l"], item["nf"])
+        devices[name] = library.get(cell)
+        counts[name] = item["mult"]
+    total = sum(devices[n].width * counts[n] + GAP * counts[n] for n in names)
+    rows = max(1, math.ceil(total / MAX_ROW_WIDTH))
+    built = []
+    for share in split_counts(counts, rows):
+        order = interleave({n: c for n, c in share.items() if c}, strict=False)
+        units = []
+        for name in order:
+            d, g, s, _ = sizes[name]["nets"]
+            units.append(Unit(devices[name], s, d, g, name=name, tag=name))
+        rail = rails["VDD"] if _kind(sizes[order[0]]["model"]) == "pmos" else rails["VSS"]
+        left = Unit(units[0].device, rail, rail, rail, name="dummy", tag="dummy")
+        right = Unit(units[-1].device, rail, rail, rail, name="dummy", tag="dummy")
+        built.append(make_row(kit, [left] + units + [right]))
+    return built
+
+
+def _pair_rows(kit, library, sizes):
+    side_a, side_b = sizes["XMA"], sizes["XMB"]
+    if (side_a["w"], side_a["l"], side_a["mult"]) != (side_b["w"], side_b["l"], side_b["mult"]):
+        raise ValueError("the pair's two sides differ in size in the schematic")
+    fingers = side_a["mult"]
+    pattern = "ABBA/BAAB" if fingers % 4 == 0 and fingers >= 8 else "ABBA"
+    nets = {}
+    for tag, item in (("A", side_a), ("B", side_b)):
+        d, g, s, b = item["nets"]
+        nets[tag] = (s, d, g, b)
+    placement = diff_pair(kit, side_a["w"] / side_a["nf"], side_a["l"], fingers, pattern=pattern, dummies=1,
+                          well="split", library=library, nets=nets)
+    return placement.rows
+
+
+def build(kit, netlist, outdir, devices_root="build/devices"):
+    """Draw the OTA from the sizes in its schematic netlist and write GDS."""
+    if kit.name != "sky130A":
+        raise ValueError(f"the OTA layout is drawn for sky130A only so far, not {kit.name}")
+    sizes = read_sizes(netlist)
+    missing = [n for n in NMOS_MIRRORS + NMOS_UPPER + PAIR + PMOS_ROWS if n not in sizes]
+    if missing:
+        raise ValueError(f"{netlist} lacks instances {', '.join(missing)}")
+    extra = sorted(set(sizes) - set(NMOS_MIRRORS + NMOS_UPPER + PAIR + PMOS_ROWS))
+    if extra:
+        raise ValueError(f"{netlist} has instances the floorplan does not place: {', '.join(extra)}")
+    library = DeviceLibrary(kit, devices_root)
+    rails = {"VDD": "VDD", "VSS": "VSS"}
+
+    # Request every device, then draw them in one Magic run
+    for name, item in sizes.items():
+        library.mos(_kind(item["model"]), item["w"], item["l"], item["nf"])
+    library.mos("pmos", sizes["XMA"]["w"] / sizes["XMA"]["nf"], sizes["XMA"]["l"], 1)
+    library.build()
+
+    # Stack rows and rings
+    rows = []
+    rows += _rows_for(kit, library, sizes, NMOS_MIRRORS, rails)
+    rows += _rows_for(kit, library, sizes, NMOS_UPPER, rails)
+    rows += _pair_rows(kit, library, sizes)
+    p_first = len(rows)
+    rows += _rows_for(kit, library, sizes, PMOS_ROWS, rails)
+    rings = [
+        RingSpec("nmos", "psub", "VSS", 0, p_first - 1),
+        RingSpec("pmos", "nwell", "VDD", p_first, len(rows) - 1),
+    ]
+
+    layout = new_layout()
+    cell = layout.create_cell(NAME)
+    canvas = Canvas(kit, layout, cell)
+    plan = assemble(kit, layout, canvas, rows, rings, PORTS)
+
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    gds = outdir / f"{NAME}.gds"
+    layout.write(str(gds))
+    return gds, plan

@@ -1,0 +1,161 @@
+"""Device cells from the kit's generators"""
+
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from echolattice.devices.terminals import find_terminals
+
+MAGIC_TIMEOUT_S = 600
+
+
+class DeviceError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    """One generated device: its GDS cell, bounding box and terminal shapes in um."""
+
+    kit: object
+    kind: str
+    params: dict
+    cell_name: str
+    gds: Path
+    bbox: tuple
+    terminals: dict = field(default_factory=dict)
+
+    @property
+    def width(self):
+        return self.bbox[2] - self.bbox[0]
+
+    @property
+    def height(self):
+        return self.bbox[3] - self.bbox[1]
+
+    def read_into(self, layout):
+        """Copy the device cell into a layout and return the new cell."""
+        source = db.Layout()
+        source.read(str(self.gds))
+        existing = layout.cell(self.cell_name)
+        if existing is not None:
+            return existing
+        target = layout.create_cell(self.cell_name)
+        target.copy_tree(source.cell(self.cell_name))
+        return target
+
+
+def _check_params(kit, kind, w, l, nf, guard):
+    try:
+        model = kit.device_name(kind)
+    except Exception as error:
+        raise DeviceError(str(error)) from None
+    if kind not in ("pmos", "nmos"):
+        raise DeviceError(f"unknown MOS kind {kind!r}; use pmos or nmos")
+    limits = kit.limits.get(kind, {})
+    if not isinstance(nf, int) or nf < 1:
+        raise DeviceError(f"{model}: finger count must be a positive integer, got {nf!r}")
+    if l <= 0:
+        raise DeviceError(f"{model}: length must be positive, got {l} um")
+    if w <= 0:
+        raise DeviceError(f"{model}: width must be positive, got {w} um")
+    if l < limits.get("l_min", 0):
+        raise DeviceError(f"{model}: length {l} um is below the kit's minimum {limits['l_min']} um")
+    if w / nf < limits.get("w_min", 0):
+        raise DeviceError(f"{model}: finger width {w / nf:.3f} um is below the kit's minimum {limits['w_min']} um")
+    if guard not in (0, 1):
+        raise DeviceError(f"{model}: guard must be 0 or 1, got {guard!r}")
+    return model
+
+
+class DeviceLibrary:
+    """Cache of device GDS files under build/devices/KIT, filled by one Magic batch per build."""
+
+    def __init__(self, kit, root="build/devices"):
+        if kit.device_source != "magic":
+            raise DeviceError(f"kit {kit.name} draws devices with {kit.device_source}, which this library does not run yet")
+        self.kit = kit
+        self.root = Path(root).resolve() / kit.name
+        self.pending = {}
+        self.devices = {}
+
+    def mos(self, kind, w, l, nf=1, guard=0):
+        """Request a MOS device with total width w and length l in um, nf fingers."""
+        model = _check_params(self.kit, kind, w, l, nf, guard)
+        w = self.kit.snap(w)
+        l = self.kit.snap(l)
+        finger_w = self.kit.snap(w / nf)
+        params = {"model": model, "w": finger_w, "l": l, "nf": nf, "guard": guard}
+        key = hashlib.sha1(json.dumps(params, sort_keys=True).encode()).hexdigest()[:10]
+        short = "pfet" if kind == "pmos" else "nfet"
+        cell = f"{short}_w{_tag(w)}_l{_tag(l)}_nf{nf}_{key}"
+        self.pending[cell] = (kind, params)
+        return cell
+
+    def build(self):
+        """Generate every requested device not yet cached, in one Magic process."""
+        self.root.mkdir(parents=True, exist_ok=True)
+        missing = {cell: item for cell, item in self.pending.items() if not (self.root / f"{cell}.gds").is_file()}
+        if missing:
+            self._run_magic(missing)
+        for cell, (kind, params) in self.pending.items():
+            if cell not in self.devices:
+                self.devices[cell] = self._load(cell, kind, params)
+        return self.devices
+
+    def get(self, cell):
+        if cell not in self.devices:
+            self.build()
+        return self.devices[cell]
+
+    def _load(self, cell, kind, params):
+        path = self.root / f"{cell}.gds"
+        layout = db.Layout()
+        layout.read(str(path))
+        top = layout.cell(cell)
+        if top is None:
+            raise DeviceError(f"{path} holds no cell {cell}")
+        box = top.dbbox()
+        terminals = find_terminals(self.kit, layout, top, kind)
+        return Device(self.kit, kind, params, cell, path, (box.left, box.bottom, box.right, box.top), terminals)
+
+    def _run_magic(self, missing):
+        if shutil.which("magic") is None:
+            raise DeviceError("magic is not on PATH")
+        lines = []
+        for cell, (kind, params) in missing.items():
+            proc = f"sky130::{params['model']}"
+            values = f"w {params['w']} l {params['l']} nf {params['nf']} guard {params['guard']}"
+            lines += [
+                f"# Draw {cell}",
+                f"set p [dict merge [{proc}_defaults] {{{values}}}]",
+                f"set p [{proc}_check $p]",
+                f"load {cell} -silent",
+                f"{proc}_draw $p",
+                f"gds write {cell}.gds",
+            ]
+        lines.append("quit -noprompt")
+        with tempfile.TemporaryDirectory(prefix="devices-", dir=self.root) as work:
+            script = Path(work) / "draw.tcl"
+            script.write_text("\n".join(lines) + "\n")
+            command = ["magic", "-dnull", "-noconsole", "-rcfile", self.kit.path("magicrc"), str(script)]
+            result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S,
+                                    env=dict(os.environ, HOME=work))
+            for cell in missing:
+                made = Path(work) / f"{cell}.gds"
+                if not made.is_file():
+                    tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])
+                    raise DeviceError(f"magic wrote no GDS for {cell} (exit {result.returncode}):\n{tail}")
+            for cell in missing:
+                shutil.move(str(Path(work) / f"{cell}.gds"), self.root / f"{cell}.gds")
+
+
+def _tag(value):
+    return f"{value:g}".replace(".", "p")

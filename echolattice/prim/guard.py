@@ -1,0 +1,120 @@
+"""Guard rings of tap diffusion"""
+
+from dataclasses import dataclass
+
+RING_KINDS = ("psub", "nwell")
+SIDES = ("bottom", "top", "left", "right")
+
+
+@dataclass
+class Ring:
+    name: str
+    kind: str
+    net: str
+    inner: tuple
+    outer: tuple
+    strap_width: float
+
+    def side_center(self, side):
+        """Centre line of one side's strap as (x1, y1, x2, y2)."""
+        x1, y1, x2, y2 = self.outer
+        half = (self.outer[2] - self.inner[2])
+        offset = half / 2
+        if side == "bottom":
+            return (x1, y1 + offset, x2, y1 + offset)
+        if side == "top":
+            return (x1, y2 - offset, x2, y2 - offset)
+        if side == "left":
+            return (x1 + offset, y1, x1 + offset, y2)
+        return (x2 - offset, y1, x2 - offset, y2)
+
+
+def _contacts(canvas, size, space, start, stop, fixed, horizontal, layer):
+    pitch = size + space
+    count = int((stop - start - size) // pitch) + 1
+    if count < 1:
+        return
+    used = size + (count - 1) * pitch
+    first = start + (stop - start - used) / 2 + size / 2
+    for i in range(count):
+        along = first + i * pitch
+        x, y = (along, fixed) if horizontal else (fixed, along)
+        canvas.square(layer, x, y, size)
+
+
+def tap_strip(kit, canvas, x1, x2, y, kind="psub"):
+    """Horizontal tap strip with contacts and a metal1 strap, centred on y."""
+    rules = kit.rules
+    width = rules["tap_width"]
+    implant = "psdm" if kind == "psub" else "nsdm"
+    enclose = rules["implant_enclose"]
+    canvas.rect("tap", x1, y - width / 2, x2, y + width / 2)
+    canvas.rect(implant, x1 - enclose, y - width / 2 - enclose, x2 + enclose, y + width / 2 + enclose)
+    strap = rules["licon_size"] + 2 * rules["li1_enclose_licon"]
+    start, stop = x1 + rules["licon_tap_enclose"], x2 - rules["licon_tap_enclose"]
+    canvas.rect("li1", start, y - strap / 2, stop, y + strap / 2)
+    canvas.rect("met1", start, y - strap / 2, stop, y + strap / 2)
+    inset = rules["met1_enclose_mcon"]
+    _contacts(canvas, rules["licon_size"], rules["licon_space"], start + inset, stop - inset, y, True, "licon")
+    _contacts(canvas, rules["mcon_size"], rules["mcon_space"], start + inset, stop - inset, y, True, "mcon")
+
+
+def guard_ring(kit, canvas, around, kind="psub", name="ring", net="VSS", sides=SIDES):
+    """Draw a closed tap ring whose hole is the box `around` (x1, y1, x2, y2) in um.
+
+    Each side is drawn on its own: tap, contacts, li1 and a metal1 strap, with the
+    implant of its kind. kind="nwell" draws an n-tap ring and fills its inside with
+    n-well, so PMOS devices placed inside share that well.
+    """
+    if kind not in RING_KINDS:
+        raise ValueError(f"unknown ring kind {kind!r}; use one of {', '.join(RING_KINDS)}")
+    rules = kit.rules
+    width = rules["tap_width"]
+    x1, y1, x2, y2 = around
+    if x2 - x1 <= 0 or y2 - y1 <= 0:
+        raise ValueError(f"ring {name}: empty area {around}")
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    implant = "psdm" if kind == "psub" else "nsdm"
+    enclose = rules["implant_enclose"]
+
+    # Side extents: horizontal sides span the full width
+    extents = {
+        "bottom": (outer[0], outer[1], outer[2], y1),
+        "top": (outer[0], y2, outer[2], outer[3]),
+        "left": (outer[0], y1, x1, y2),
+        "right": (x2, y1, outer[2], y2),
+    }
+    licon, licon_space = rules["licon_size"], rules["licon_space"]
+    mcon, mcon_space = rules["mcon_size"], rules["mcon_space"]
+    strap = licon + 2 * rules["li1_enclose_licon"]
+    for side in sides:
+        sx1, sy1, sx2, sy2 = extents[side]
+        horizontal = side in ("bottom", "top")
+
+        # Draw tap and implant
+        canvas.rect("tap", sx1, sy1, sx2, sy2)
+        canvas.rect(implant, sx1 - enclose, sy1 - enclose, sx2 + enclose, sy2 + enclose)
+
+        # Draw contacts, li1 and strap along the side
+        if horizontal:
+            middle = (sy1 + sy2) / 2
+            start, stop = sx1 + rules["licon_tap_enclose"], sx2 - rules["licon_tap_enclose"]
+            canvas.rect("li1", start, middle - strap / 2, stop, middle + strap / 2)
+            canvas.rect("met1", start, middle - strap / 2, stop, middle + strap / 2)
+        else:
+            middle = (sx1 + sx2) / 2
+            start, stop = sy1 - width / 2, sy2 + width / 2
+            canvas.rect("li1", middle - strap / 2, start, middle + strap / 2, stop)
+            canvas.rect("met1", middle - strap / 2, start, middle + strap / 2, stop)
+            start, stop = sy1 + licon_space, sy2 - licon_space
+        inset = rules["met1_enclose_mcon"]
+        _contacts(canvas, licon, licon_space, start + inset, stop - inset, middle, horizontal, "licon")
+        _contacts(canvas, mcon, mcon_space, start + inset, stop - inset, middle, horizontal, "mcon")
+
+    # Fill the well of an n-tap ring
+    if kind == "nwell":
+        grow = rules["nwell_enclose_ntap"]
+        canvas.rect("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+
+    canvas.label("text", f"guard:{name}:{kind}", outer[0] + width / 2, outer[1] + width / 2)
+    return Ring(name, kind, net, tuple(around), outer, strap)

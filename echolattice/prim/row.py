@@ -1,0 +1,151 @@
+"""Rows of device units"""
+
+from dataclasses import dataclass, field
+
+GAP = 0.6
+ISLAND_GAP = 1.4
+SD_VIA_DROP = 0.2
+GATE_BAR_GROW = 0.1
+TAP_CLEAR = 0.6
+PIN_OFFSET = 1.2
+
+
+@dataclass
+class Unit:
+    """One drawn device with the nets on its terminals."""
+
+    device: object
+    source: str
+    drain: str
+    gate: str
+    name: str = ""
+    tag: str = ""
+    island: str = ""
+
+    @property
+    def dummy(self):
+        return self.tag == "dummy"
+
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    y: float
+    direction: str
+
+
+@dataclass
+class Row:
+    """Units placed left to right around y = 0, drawn later at their final height."""
+
+    units: list
+    kit: object = None
+    xs: list = field(default_factory=list)
+    bottom: float = 0.0
+    top: float = 0.0
+    width: float = 0.0
+    y: float = 0.0
+
+    def pins(self):
+        """Pins of every unit at the row's final height."""
+        found = []
+        for unit, x in zip(self.units, self.xs):
+            terminals = unit.device.terminals
+            nets = {"source": unit.source, "drain": unit.drain}
+            for name in ("source", "drain"):
+                for _, box in terminals[name]:
+                    found.append(Pin(nets[name], x + box.center().x, self.y + box.top - SD_VIA_DROP, "up"))
+            bar = gate_bar(unit.device)
+            gate_x = x + (PIN_OFFSET if unit.island else 0.0)
+            found.append(Pin(unit.gate, gate_x, self.y + (bar[1] + bar[3]) / 2, "down"))
+            if unit.island:
+                strap = island_tap(unit.device, self.kit)
+                found.append(Pin(unit.island, x - PIN_OFFSET, self.y + (strap[1] + strap[3]) / 2, "down"))
+        return found
+
+    def centroid(self, tag):
+        xs = [x for unit, x in zip(self.units, self.xs) if unit.tag == tag]
+        if not xs:
+            raise ValueError(f"row has no unit tagged {tag!r}")
+        return sum(xs) / len(xs)
+
+
+def gate_bar(device):
+    """Metal1 bar joining the bottom gate contacts, as (x1, y1, x2, y2) relative to the device."""
+    bottom = min(box.bottom for _, box in device.terminals["gate"])
+    strips = [box for _, box in device.terminals["gate"] if box.bottom == bottom]
+    return (min(b.left for b in strips), bottom - GATE_BAR_GROW, max(b.right for b in strips), max(b.top for b in strips))
+
+
+def island_tap(device, kit):
+    """Tap rectangle below the gate bar of an island unit, relative to the device."""
+    bar = gate_bar(device)
+    width = kit.rule("tap_width")
+    top = bar[1] - TAP_CLEAR
+    return (device.bbox[0] + 0.3, top - width, device.bbox[2] - 0.3, top)
+
+
+def make_row(kit, units):
+    """Fix the x position of every unit, left edge at x = 0."""
+    row = Row(units, kit)
+    cursor = 0.0
+    previous = None
+    for unit in units:
+        device = unit.device
+        if previous is not None:
+            cursor += ISLAND_GAP if (unit.island or previous.island) else GAP
+        x = cursor - device.bbox[0]
+        row.xs.append(x)
+        cursor = x + device.bbox[2]
+        previous = unit
+    row.width = cursor
+    bottoms, tops = [], []
+    for unit in units:
+        bar = gate_bar(unit.device)
+        low = min(unit.device.bbox[1], bar[1])
+        if unit.island:
+            low = island_tap(unit.device, kit)[1] - kit.rule("nwell_enclose_ntap")
+        bottoms.append(low)
+        tops.append(unit.device.bbox[3])
+    row.bottom = min(bottoms)
+    row.top = max(tops)
+    return row
+
+
+def draw_row(kit, canvas, layout, row, y):
+    """Draw the row's devices, gate bars and well taps with the row's centre at y."""
+    row.y = y
+    rules = kit.rules
+    for unit, x in zip(row.units, row.xs):
+        device = unit.device
+        cell = device.read_into(layout)
+        canvas.place(cell, x, y)
+
+        # Join bottom gate contacts
+        bar = gate_bar(device)
+        canvas.rect("met1", x + bar[0], y + bar[1], x + bar[2], y + bar[3])
+
+        # Add tap and well for an island unit
+        if unit.island:
+            tx1, ty1, tx2, ty2 = island_tap(device, kit)
+            canvas.rect("tap", x + tx1, y + ty1, x + tx2, y + ty2)
+            grow = rules["implant_enclose"]
+            canvas.rect("nsdm", x + tx1 - grow, y + ty1 - grow, x + tx2 + grow, y + ty2 + grow)
+            well = rules["nwell_enclose_ntap"]
+            canvas.rect("nwell", x + device.bbox[0], y + ty1 - well, x + device.bbox[2], y + device.bbox[1] + 0.1)
+            middle = y + (ty1 + ty2) / 2
+            strap = rules["licon_size"] + 2 * rules["li1_enclose_licon"]
+            canvas.rect("li1", x + tx1 + 0.04, middle - strap / 2, x + tx2 - 0.04, middle + strap / 2)
+            canvas.rect("met1", x + tx1 + 0.04, middle - strap / 2, x + tx2 - 0.04, middle + strap / 2)
+            _contact_row(canvas, rules, x + tx1 + rules["licon_tap_enclose"], x + tx2 - rules["licon_tap_enclose"], middle)
+
+
+def _contact_row(canvas, rules, start, stop, y):
+    for layer, size, space in (("licon", rules["licon_size"], rules["licon_space"]), ("mcon", rules["mcon_size"], rules["mcon_space"])):
+        pitch = size + space
+        count = int((stop - start - size) // pitch) + 1
+        used = size + (count - 1) * pitch
+        first = start + (stop - start - used) / 2 + size / 2
+        for i in range(count):
+            canvas.square(layer, first + i * pitch, y, size)

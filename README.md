@@ -1,0 +1,56 @@
+# echolattice
+
+echolattice is a Python library of layout primitives and audio-band analog blocks on open PDKs. It targets sky130A at 1.8 V first and ihp-sg13g2 at 1.2 V after that. Each block is described once as an xschem schematic, which holds its topology and device sizes. The library places devices from the kit's own generators, wires them with klayout.db, and writes GDS, LEF and the schematic netlist. The `signoff` command then runs DRC, LVS and extraction on what was built, and simulates the project's testbenches on the extracted netlist at the corners of the specification.
+
+The first product is the second-order low-pass section of a neuromorphic cochlea, built on sky130A and on ihp-sg13g2. Two wide-linear-range OTAs and two capacitors form the section. An 8-word by 8-bit register file, the profile store that programs the mixer, sits beside it on each kit.
+
+## What you need
+
+The project needs these tools on PATH. They are not Debian packages.
+
+| Tool | Use |
+|---|---|
+| `signoff` | DRC, LVS, extraction, simulation at every corner, and the verdict |
+| `magic` | sky130A device generation and LEF |
+| `klayout` | wiring, GDS, and ihp-sg13g2 device generation |
+| `netgen` | netlist comparison |
+| `ngspice` | testbench simulation |
+| `xschem` | schematics, symbols and netlist export |
+
+You also need `python3` 3.11 or newer with `venv`, `make`, and `PDK_ROOT` set to the folder that holds the PDKs.
+
+## Getting started
+
+On a fresh machine, two commands do the whole job, and each installs the Python packages it needs into `.venv`.
+
+    make signoff
+    make test
+
+`make signoff` is the main job. It builds every block from source and then runs `signoff run` on every configuration under `signoff/`, one after another, because signoff uses every core. `make test` runs the unit tests.
+
+## Reading the verdict
+
+Each configuration's run ends in a verdict line, and its full output is saved in `build/signoff-logs/NAME.out`. signoff's own report is in `build/signoff/NAME/report.json`.
+
+| Last line | Meaning | CI |
+|---|---|---|
+| `SIGNOFF PASS` | Every check passed. This is the only verdict that is signed off. | passes |
+| `SIGNOFF OPEN` | Every failure is on `signoff/pending`. | passes |
+| `SIGNOFF PARTIAL` | Some checks were left out. | fails |
+| `SIGNOFF FAIL`, `SIGNOFF ERROR` | A check failed, or the configuration could not be read. | fails |
+
+A configuration also fails CI when signoff exits with a non-zero code, when its output shows a traceback, when its run is killed, when its last line is not a verdict, or when it does not run at all. At the end, `make signoff` prints a table of every configuration with its exit code, verdict and run time, followed by `signoff/pending`.
+
+## Make targets
+
+| Target | Result |
+|---|---|
+| `make all` | every block and view on every kit built so far |
+| `make ota KIT=sky130A` | the wide-linear-range OTA on one kit, in `build/KIT/wlr_ota/` |
+| `make signoff` | `make all`, then `signoff run` on every configuration |
+| `make test` | the unit tests, which fail when no test runs |
+| `make clean` | removes `build/` and keeps `.venv` |
+
+## Continuous integration
+
+CI runs `.ci/run`. It installs the Debian and Python packages it uses, runs `make test`, builds every layout and netlist with `make all`, runs signoff on every configuration, and prints `signoff/pending`. CI needs the 8-core machine to end within the hour. A 2-core machine cannot meet the hour.
