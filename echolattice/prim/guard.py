@@ -3,7 +3,6 @@
 from dataclasses import dataclass
 
 RING_KINDS = ("psub", "nwell")
-SIDES = ("bottom", "top", "left", "right")
 
 
 @dataclass
@@ -59,7 +58,7 @@ def tap_strip(kit, canvas, x1, x2, y, kind="psub"):
     _contacts(canvas, rules["mcon_size"], rules["mcon_space"], start + inset, stop - inset, y, True, "mcon")
 
 
-def guard_ring(kit, canvas, around, kind="psub", name="ring", net="VSS", sides=SIDES):
+def guard_ring(kit, canvas, around, kind="psub", name="ring", net="VSS"):
     """Draw a closed tap ring whose hole is the box `around` (x1, y1, x2, y2) in um.
 
     Each side is drawn on its own: tap, contacts, li1 and a metal1 strap, with the
@@ -87,8 +86,7 @@ def guard_ring(kit, canvas, around, kind="psub", name="ring", net="VSS", sides=S
     licon, licon_space = rules["licon_size"], rules["licon_space"]
     mcon, mcon_space = rules["mcon_size"], rules["mcon_space"]
     strap = licon + 2 * rules["li1_enclose_licon"]
-    for side in sides:
-        sx1, sy1, sx2, sy2 = extents[side]
+    for side, (sx1, sy1, sx2, sy2) in extents.items():
         horizontal = side in ("bottom", "top")
 
         # Draw tap and implant

@@ -1,0 +1,1 @@
+"""Layout and model checks of the library"""
