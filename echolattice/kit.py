@@ -30,19 +30,23 @@ class Kit:
         path = KIT_DIR / f"{name}.toml"
         if not path.is_file():
             raise KitError(f"unknown kit {name!r}; known kits: {', '.join(known_kits())}")
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-        self.name = data["name"]
-        self.data = data
-        self.signoff_kit = data["signoff_kit"]
-        self.device_source = data["device_source"]
-        self.grid = data["grid_um"]
-        self.supply = data["supply"]
-        self.vdd = data["supply"]["vdd"]
-        self.devices = data["devices"]
-        self.limits = data.get("limits", {})
-        self.layers = {key: tuple(value) for key, value in data["layers"].items()}
-        self.rules = data["rules"]
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+            self.name = data["name"]
+            self.data = data
+            self.signoff_kit = data["signoff_kit"]
+            self.device_source = data["device_source"]
+            self.grid = data["grid_um"]
+            self.supply = data["supply"]
+            self.vdd = data["supply"]["vdd"]
+            self.devices = {key: value for key, value in data["devices"].items() if isinstance(value, str)}
+            self.cap_density = data["devices"]["cap_density_ff_um2"]
+            self.limits = data.get("limits", {})
+            self.layers = {key: tuple(value) for key, value in data["layers"].items()}
+            self.rules = data["rules"]
+        except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+            raise KitError(f"kit file {path} is incomplete or unreadable: {error!r}") from None
 
     def __repr__(self):
         return f"Kit({self.name!r})"

@@ -27,6 +27,17 @@ def _columns(contacts, tolerance):
     return [boxes for _, boxes in columns]
 
 
+def _boxes(region, dbu):
+    """Rectangles that make up a region, so a ring comes back as its sides."""
+    found = []
+    for polygon in region.each():
+        if polygon.is_box():
+            found.append(polygon.bbox().to_dtype(dbu))
+        else:
+            found += [piece.bbox().to_dtype(dbu) for piece in polygon.decompose_trapezoids()]
+    return found
+
+
 def _conductor_over(conductors, boxes):
     """The conductor shapes that cover any of the given contact boxes."""
     probe = db.Region()
@@ -87,7 +98,7 @@ def find_terminals(kit, layout, cell, kind):
         for layer_name, conductor in (("met1", met1), ("li1", li1)):
             found = _conductor_over(conductor, [p.bbox() for p in contacts.each()])
             if not found.is_empty():
-                terminals[name] += [(layer_name, p.bbox().to_dtype(dbu)) for p in found.each()]
+                terminals[name] += [(layer_name, box) for box in _boxes(found, dbu)]
                 break
     if not terminals["gate"]:
         raise TerminalError(f"cell {cell.name}: no contacted gate found")
