@@ -41,9 +41,9 @@ def figures(result):
     return values
 
 
-def assert_point(values, prefix, f0_hz, itail_na, vin_v):
+def assert_point(values, prefix, f0_hz, iref_na, vin_v):
     assert values[f"{prefix}_f0_hz"] == pytest.approx(f0_hz)
-    assert values[f"{prefix}_itail_na"] == pytest.approx(itail_na)
+    assert values[f"{prefix}_iref_na"] == pytest.approx(iref_na)
     assert values[f"{prefix}_vin_v"] == pytest.approx(vin_v)
 
 
@@ -53,8 +53,8 @@ def test_nominal_points(tmp_path):
     values = figures(run_post("nominal.txt", tmp_path))
     assert values["fwd_bias_max_v"] == pytest.approx(0.205, abs=TOLERANCE_V)
     assert values["headroom_min_v"] == pytest.approx(0.24, abs=TOLERANCE_V)
-    assert_point(values, "fwd_bias", 10000, 60, 1.1)
-    assert_point(values, "headroom", 10000, 60, 1.3)
+    assert_point(values, "fwd_bias", 10000, 15, 1.1)
+    assert_point(values, "headroom", 10000, 15, 1.3)
 
 
 # Values just past and just inside each bound
@@ -89,15 +89,15 @@ def test_headroom_just_inside_bound_is_reported_inside_it(tmp_path):
 def test_worst_point_does_not_depend_on_order(tmp_path, case):
     values = figures(run_post(case, tmp_path))
     assert values["fwd_bias_max_v"] == pytest.approx(0.2, abs=TOLERANCE_V)
-    assert_point(values, "fwd_bias", 10000, 60, 1.12)
+    assert_point(values, "fwd_bias", 10000, 15, 1.12)
     assert values["headroom_min_v"] == pytest.approx(0.25, abs=TOLERANCE_V)
-    assert_point(values, "headroom", 4641.59, 28, 1.29)
+    assert_point(values, "headroom", 4641.59, 7, 1.29)
 
 
 def test_forward_bias_is_taken_over_the_lower_well(tmp_path):
     values = figures(run_post("inp_lower.txt", tmp_path))
     assert values["fwd_bias_max_v"] == pytest.approx(0.2, abs=TOLERANCE_V)
-    assert_point(values, "fwd_bias", 10000, 60, 1.1)
+    assert_point(values, "fwd_bias", 10000, 15, 1.1)
 
 
 # Missing or garbled input

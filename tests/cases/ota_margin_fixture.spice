@@ -4,10 +4,9 @@
 .subckt wlr_ota VDD VSS INP INN OUT IB
 VREF VDD IB 0
 
-* Follow the non-inverting input 5 mV low
-EOUT OUTX VSS INP VSS 1
-VOFS OUT OUTX -5m
+* Drive the output with gm = 2 S per ampere of reference and a -5 mV input offset
+BOUT VSS OUT I = 2*i(VREF)*(V(INP,INN) - 0.005)
 
-* Set the source from the input and 10 mV per nanoampere of reference
-BVS VS VSS V = 1.4 + 0.9*(V(INP) - 1.2) + 1e7*i(VREF)
+* Set the source from the input and 1 mV per nanoampere of reference
+BVS VS VSS V = 1.4 + 0.9*(V(INP) - 1.2) + 1e6*i(VREF)
 .ends

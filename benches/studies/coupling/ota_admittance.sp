@@ -1,0 +1,24 @@
+wlr_ota coupling study: one OTA's transadmittance from INP with OUT held
+
+.lib {models} {corner}
+.temp {temp}
+.include {netlist}
+.options gmin=1e-15 reltol=1e-5 abstol=1e-16
+
+vsup vdd 0 {vdd}
+vinp inp 0 dc {vin} ac 1
+vinn inn 0 dc {vin}
+vout out 0 dc {vin}
+xdut vdd 0 inp inn out ib wlr_ota
+iref ib 0 {iref}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 10 100 10k
+let y_real = real(i(vout))
+let y_imag = imag(i(vout))
+wrdata admittance.txt y_real y_imag
+.endc
+.end

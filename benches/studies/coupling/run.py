@@ -1,0 +1,188 @@
+"""Well-to-drain coupling study of the second-order section"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
+sys.path.insert(0, str(ROOT))
+
+from echolattice.kit import Kit  # noqa: E402
+from echolattice.netlist import export, logical_lines, sizes  # noqa: E402
+
+CORNERS = {"tt": (1.8, 27), "ss": (1.62, 0), "ff": (1.98, 70)}
+VIN = 1.2
+F0_TOLERANCE = 0.005
+TRIM_STEPS = 8
+MIM_UNITS = 4
+
+# Study rows: name, output mirror gain M, pair units per side (None keeps the schematic's),
+# C1 and C2 in pF, corner, capacitor model
+ROWS = [
+    ("m4", 4, None, 5.0, 5.0, "tt", "ideal"),
+    ("m2", 2, None, 5.0, 5.0, "tt", "ideal"),
+    ("m1", 1, None, 5.0, 5.0, "tt", "ideal"),
+    ("m1_half_pair", 1, 5, 5.0, 5.0, "tt", "ideal"),
+    ("m1_c7p5", 1, None, 7.5, 7.5, "tt", "ideal"),
+    ("chosen_tt", 1, None, 5.0, 3.0, "tt", "ideal"),
+    ("chosen_ss", 1, None, 5.0, 3.0, "ss", "ideal"),
+    ("chosen_ff", 1, None, 5.0, 3.0, "ff", "ideal"),
+    ("chosen_tt_mim", 1, None, 5.0, 3.0, "tt", "mim"),
+    ("chosen_halved_c1", 1, None, 2.5, 3.0, "tt", "ideal"),
+]
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def variant(netlist, outfile, mirror_gain, pair_units):
+    """Copy the netlist with the output mirror gain and pair units changed through mult."""
+    devices = sizes(netlist)
+    units = {}
+    if mirror_gain is not None:
+        gain_units = round(mirror_gain * devices["XND1"]["mult"])
+        units.update({name: gain_units for name in ("XNO1", "XNO2", "XNC1", "XNC2")})
+    if pair_units is not None:
+        units.update({"XMA": pair_units, "XMB": pair_units})
+    lines = []
+    for _, line in logical_lines(Path(netlist).read_text()):
+        name = line.split()[0] if line else ""
+        if name in units:
+            line = re.sub(r"\bmult=\d+", f"mult={units[name]}", line)
+            line = re.sub(r"\bm=\d+", f"m={units[name]}", line)
+        lines.append(line)
+    Path(outfile).write_text("\n".join(lines) + "\n")
+    return outfile
+
+
+def capacitors(model, c1_pf, c2_pf):
+    if model == "ideal":
+        return f"c1 v1 0 {c1_pf}p\nc2 vout 0 {c2_pf}p"
+    lines = []
+    for name, node, value in (("xc1", "v1", c1_pf), ("xc2", "vout", c2_pf)):
+        # Size a square unit for MIM_UNITS units, with the model's 0.15 um edge growth
+        side = math.sqrt(value * 1e3 / MIM_UNITS / 2.0) - 0.15
+        lines.append(f"{name} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side:.2f} L={side:.2f} MF={MIM_UNITS} m={MIM_UNITS}")
+    return "\n".join(lines)
+
+
+def simulate(deck_name, run_dir, values):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    deck = (HERE / deck_name).read_text().format(**values)
+    (run_dir / deck_name).write_text(deck)
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir, capture_output=True, text=True, timeout=900)
+    log = result.stdout + result.stderr
+    (run_dir / (deck_name + ".log")).write_text(log)
+    if result.returncode != 0 or re.search(r"^Error|fatal", log, re.M | re.I):
+        raise StudyError(f"ngspice failed on {run_dir / deck_name}, see its .log")
+    return log
+
+
+def read_response(path):
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10:
+        raise StudyError(f"{path}: unexpected response table")
+    frequency, magnitude, phase = data[:, 0], data[:, 1], data[:, 2]
+
+    # Fit a parabola in log frequency through the peak
+    k = int(np.argmax(magnitude))
+    if k == 0 or k == len(frequency) - 1:
+        raise StudyError(f"{path}: the peak is at the edge of the sweep")
+    a, b, c = np.polyfit(np.log10(frequency[k - 1:k + 2]), magnitude[k - 1:k + 2], 2)
+    peak_db = c - b * b / (4 * a)
+    peak_hz = 10 ** (-b / (2 * a))
+
+    # Interpolate the -90 degree crossing
+    crossing = np.where((phase[:-1] > -90) & (phase[1:] <= -90))[0]
+    if len(crossing) != 1:
+        raise StudyError(f"{path}: {len(crossing)} crossings of -90 degrees")
+    j = crossing[0]
+    f0_hz = 10 ** np.interp(-90, [phase[j + 1], phase[j]], [np.log10(frequency[j + 1]), np.log10(frequency[j])])
+    return peak_db, peak_hz, f0_hz, magnitude[0]
+
+
+def trim(models, netlist, row, run_dir, target_hz, iref):
+    name, _, _, c1_pf, c2_pf, corner, cap_model = row
+    vdd, temp = CORNERS[corner]
+    for step in range(TRIM_STEPS):
+        values = dict(models=models, corner=corner, temp=temp, netlist=netlist, vdd=vdd, vin=VIN,
+                      iref=f"{iref:.6e}", capacitors=capacitors(cap_model, c1_pf, c2_pf),
+                      fstart=f"{target_hz / 100:g}", fstop=f"{target_hz * 100:g}")
+        log = simulate("section_ac.sp", run_dir, values)
+        peak_db, peak_hz, f0_hz, dc_db = read_response(run_dir / "response.txt")
+        print(f"  {name}: iref {iref * 1e9:.3f} nA gives f0 {f0_hz:.1f} Hz, peak {peak_db:.3f} dB", flush=True)
+        if abs(f0_hz / target_hz - 1) < F0_TOLERANCE:
+            match = re.search(r"^op idd_a (\S+)", log, re.M)
+            if match is None:
+                raise StudyError(f"{run_dir}: no operating point line")
+            return dict(iref=iref, f0=f0_hz, peak=peak_db, peak_hz=peak_hz, dc=dc_db, idd=-float(match.group(1)))
+        iref *= target_hz / f0_hz
+    raise StudyError(f"{name}: f0 did not reach {target_hz} Hz within {TRIM_STEPS} steps")
+
+
+def admittance(models, netlist, corner, iref, run_dir):
+    """Transconductance and the equivalent capacitance of its lag at 1 kHz."""
+    vdd, temp = CORNERS[corner]
+    values = dict(models=models, corner=corner, temp=temp, netlist=netlist, vdd=vdd, vin=VIN, iref=f"{iref:.6e}")
+    simulate("ota_admittance.sp", run_dir, values)
+    data = np.loadtxt(run_dir / "admittance.txt", skiprows=1)
+    k = int(np.argmin(abs(data[:, 0] - 1e3)))
+    g, b = data[k, 1], data[k, 2]
+    return g, -b / (2 * math.pi * data[k, 0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rows", default=",".join(row[0] for row in ROWS), help="comma-separated row names")
+    parser.add_argument("--out", default=str(ROOT / "build" / "studies" / "coupling"))
+    parser.add_argument("--f0", type=float, default=1000.0)
+    args = parser.parse_args(argv)
+    wanted = args.rows.split(",")
+    unknown = set(wanted) - {row[0] for row in ROWS}
+    if unknown:
+        parser.error(f"unknown rows {sorted(unknown)}")
+    out = Path(args.out)
+
+    # Export the schematic netlist
+    kit = Kit("sky130A")
+    models = kit.path("spice_lib")
+    netlist = export(kit, "wlr_ota", out / "netlist")
+
+    results = []
+    for row in (row for row in ROWS if row[0] in wanted):
+        name, gain, pair_units, c1_pf, c2_pf, corner, cap_model = row
+        print(f"row {name}: M = {gain}, C1 = {c1_pf} pF, C2 = {c2_pf} pF, {corner}, {cap_model} capacitors", flush=True)
+        run_dir = out / name
+        run_dir.mkdir(parents=True, exist_ok=True)
+        deck_netlist = variant(netlist, run_dir / "wlr_ota.spice", gain, pair_units)
+        guess = 4e-9 * (args.f0 / 1e3) * math.sqrt(c1_pf * c2_pf) / 5.0 / gain
+        result = trim(models, deck_netlist, row, run_dir, args.f0, guess)
+        g, c_lag = admittance(models, deck_netlist, corner, result["iref"], run_dir / "admittance")
+        results.append((row, result, g, c_lag))
+
+    # Print the table
+    print()
+    print("| Row | M | C1 pF | C2 pF | Corner | Capacitors | Iref nA | f0 Hz | Peak dB | Peak at Hz | DC dB | IDD nA | Gm nS | Lag pF |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for row, r, g, c_lag in results:
+        name, gain, pair_units, c1_pf, c2_pf, corner, cap_model = row
+        print(f"| {name} | {gain} | {c1_pf} | {c2_pf} | {corner} | {cap_model} | {r['iref'] * 1e9:.3f} | {r['f0']:.1f} | "
+              f"{r['peak']:.2f} | {r['peak_hz']:.0f} | {r['dc']:.3f} | {r['idd'] * 1e9:.1f} | {g * 1e9:.1f} | {c_lag:.3f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"coupling study: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)
