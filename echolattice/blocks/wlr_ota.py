@@ -13,7 +13,7 @@ from echolattice.prim.row import GAP, Unit, make_row
 
 NAME = "wlr_ota"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IB")
-MAX_ROW_WIDTH = 150.0
+MIN_ROW_WIDTH = 60.0
 
 # Instance groups, bottom row first
 NMOS_MIRRORS = ("XND1", "XNO1", "XND2", "XNO2")
@@ -47,7 +47,7 @@ def _kind(model):
     return "pmos" if "pfet" in model else "nmos"
 
 
-def _rows_for(kit, library, sizes, names, rails):
+def _rows_for(kit, library, sizes, names, rails, limit):
     """Interleaved rows of the named instances, folded to the row width limit."""
     devices = {}
     counts = {}
@@ -56,8 +56,9 @@ def _rows_for(kit, library, sizes, names, rails):
         cell = library.mos(_kind(item["model"]), item["w"], item["l"], item["nf"])
         devices[name] = library.get(cell)
         counts[name] = item["mult"]
-    total = sum(devices[n].width * counts[n] + GAP * counts[n] for n in names)
-    rows = max(1, math.ceil(total / MAX_ROW_WIDTH))
+    total = sum((devices[n].width + GAP) * counts[n] for n in names)
+    ends = 2 * (max(device.width for device in devices.values()) + GAP)
+    rows = max(1, math.ceil(total / max(limit - ends, ends)))
     built = []
     for share in split_counts(counts, rows):
         order = interleave({n: c for n, c in share.items() if c}, strict=False)
@@ -82,8 +83,8 @@ def _pair_rows(kit, library, sizes):
     for tag, item in (("A", side_a), ("B", side_b)):
         d, g, s, b = item["nets"]
         nets[tag] = (s, d, g, b)
-    placement = diff_pair(kit, side_a["w"] / side_a["nf"], side_a["l"], fingers, pattern=pattern, dummies=1,
-                          well="split", library=library, nets=nets)
+    placement = diff_pair(kit, side_a["w"], side_a["l"], fingers, pattern=pattern, dummies=1,
+                          well="split", library=library, nets=nets, nf=side_a["nf"])
     return placement.rows
 
 
@@ -104,16 +105,17 @@ def build(kit, netlist, outdir, devices_root="build/devices"):
     # Request every device, then draw them in one Magic run
     for name, item in sizes.items():
         library.mos(_kind(item["model"]), item["w"], item["l"], item["nf"])
-    library.mos("pmos", sizes["XMA"]["w"] / sizes["XMA"]["nf"], sizes["XMA"]["l"], 1)
     library.build()
 
-    # Stack rows and rings
+    # Fold every group to the width of the input pair's rows
+    pair = _pair_rows(kit, library, sizes)
+    limit = max(MIN_ROW_WIDTH, max(row.width for row in pair))
     rows = []
-    rows += _rows_for(kit, library, sizes, NMOS_MIRRORS, rails)
-    rows += _rows_for(kit, library, sizes, NMOS_UPPER, rails)
-    rows += _pair_rows(kit, library, sizes)
+    rows += _rows_for(kit, library, sizes, NMOS_MIRRORS, rails, limit)
+    rows += _rows_for(kit, library, sizes, NMOS_UPPER, rails, limit)
+    rows += pair
     p_first = len(rows)
-    rows += _rows_for(kit, library, sizes, PMOS_ROWS, rails)
+    rows += _rows_for(kit, library, sizes, PMOS_ROWS, rails, limit)
     rings = [
         RingSpec("nmos", "psub", "VSS", 0, p_first - 1),
         RingSpec("pmos", "nwell", "VDD", p_first, len(rows) - 1),

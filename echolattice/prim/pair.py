@@ -41,9 +41,10 @@ def _dummy(device, kind, rails, island):
 
 
 def diff_pair(kit, w, l, fingers, pattern="ABBA", dummies=1, well="shared", library=None, kind="pmos",
-              nets=None, rails=None, row_pitch=None):
+              nets=None, rails=None, row_pitch=None, nf=1):
     """Two matched devices of `fingers` units each, in one row or two.
 
+    Each unit is one drawn device of total width w over nf fingers.
     `nets` maps A and B to (source, drain, gate, well) net names. With well="split"
     every PMOS unit sits in its own n-well island with a tap on its side's well net,
     as a well-input pair needs. Dummies at both row ends have every terminal on the
@@ -61,7 +62,7 @@ def diff_pair(kit, w, l, fingers, pattern="ABBA", dummies=1, well="shared", libr
         return Placement([], order)
     nets = nets or {"A": ("S", "DA", "GA", "WA"), "B": ("S", "DB", "GB", "WB")}
     rails = rails or {"VDD": "VDD", "VSS": "VSS"}
-    device = library.get(library.mos(kind, w, l, 1))
+    device = library.get(library.mos(kind, w, l, nf))
     island = well == "split"
     rows = []
     for line in order:

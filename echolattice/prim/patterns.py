@@ -54,14 +54,18 @@ def interleave(counts, strict=True):
 
 
 def split_counts(counts, rows):
-    """Share each tag's units over several rows, keeping per-row counts even where possible."""
-    shares = []
-    for index in range(rows):
-        shares.append({})
+    """Share each tag's units over several rows in pairs, keeping row lengths even.
+
+    Pairs go round the rows in turn, starting each tag where the last one stopped,
+    so rows differ by at most one pair. A tag's odd unit goes to the middle row.
+    """
+    shares = [{tag: 0 for tag in counts} for _ in range(rows)]
+    turn = 0
     for tag, number in counts.items():
         pairs, rest = divmod(number, 2)
-        for index in range(rows):
-            shares[index][tag] = 2 * (pairs // rows + (1 if index < pairs % rows else 0))
+        for _ in range(pairs):
+            shares[turn % rows][tag] += 2
+            turn += 1
         if rest:
             shares[rows // 2][tag] += 1
     return shares

@@ -7,7 +7,9 @@ ISLAND_GAP = 1.4
 SD_VIA_DROP = 0.2
 GATE_BAR_GROW = 0.1
 TAP_CLEAR = 0.6
-PIN_OFFSET = 1.2
+PIN_INSET = 0.25
+TAP_PIN_INSET = 0.5
+PIN_SPACING = 0.6
 
 
 @dataclass
@@ -57,11 +59,15 @@ class Row:
                 for _, box in terminals[name]:
                     found.append(Pin(nets[name], x + box.center().x, self.y + box.top - SD_VIA_DROP, "up"))
             bar = gate_bar(unit.device)
-            gate_x = x + (PIN_OFFSET if unit.island else 0.0)
-            found.append(Pin(unit.gate, gate_x, self.y + (bar[1] + bar[3]) / 2, "down"))
+            gate_x = x + (bar[0] + bar[2]) / 2
             if unit.island:
+                gate_x = x + bar[2] - PIN_INSET
+                tap_x = x + unit.device.bbox[0] + TAP_PIN_INSET
+                if gate_x - tap_x < PIN_SPACING:
+                    raise ValueError(f"unit {unit.name}: gate bar too short for separate gate and well pins")
                 strap = island_tap(unit.device, self.kit)
-                found.append(Pin(unit.island, x - PIN_OFFSET, self.y + (strap[1] + strap[3]) / 2, "down"))
+                found.append(Pin(unit.island, tap_x, self.y + (strap[1] + strap[3]) / 2, "down"))
+            found.append(Pin(unit.gate, gate_x, self.y + (bar[1] + bar[3]) / 2, "down"))
         return found
 
     def centroid(self, tag):

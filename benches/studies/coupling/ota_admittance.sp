@@ -16,7 +16,7 @@ iref ib 0 {iref}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 10 100 10k
+ac dec 20 {fstart} {fstop}
 let y_real = real(i(vout))
 let y_imag = imag(i(vout))
 wrdata admittance.txt y_real y_imag

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -60,6 +59,12 @@ def variant(netlist, outfile, mirror_gain, pair_units):
             line = re.sub(r"\bm=\d+", f"m={units[name]}", line)
         lines.append(line)
     Path(outfile).write_text("\n".join(lines) + "\n")
+
+    # Check that every change landed
+    written = sizes(outfile)
+    for name, count in units.items():
+        if written[name]["mult"] != count:
+            raise StudyError(f"{outfile}: {name} has mult {written[name]['mult']}, not {count}")
     return outfile
 
 
@@ -129,13 +134,14 @@ def trim(models, netlist, row, run_dir, target_hz, iref):
     raise StudyError(f"{name}: f0 did not reach {target_hz} Hz within {TRIM_STEPS} steps")
 
 
-def admittance(models, netlist, corner, iref, run_dir):
-    """Transconductance and the equivalent capacitance of its lag at 1 kHz."""
+def admittance(models, netlist, corner, iref, run_dir, f0_hz):
+    """Transconductance and the equivalent capacitance of its lag at f0."""
     vdd, temp = CORNERS[corner]
-    values = dict(models=models, corner=corner, temp=temp, netlist=netlist, vdd=vdd, vin=VIN, iref=f"{iref:.6e}")
+    values = dict(models=models, corner=corner, temp=temp, netlist=netlist, vdd=vdd, vin=VIN, iref=f"{iref:.6e}",
+                  fstart=f"{f0_hz / 10:g}", fstop=f"{f0_hz * 10:g}")
     simulate("ota_admittance.sp", run_dir, values)
     data = np.loadtxt(run_dir / "admittance.txt", skiprows=1)
-    k = int(np.argmin(abs(data[:, 0] - 1e3)))
+    k = int(np.argmin(abs(np.log(data[:, 0] / f0_hz))))
     g, b = data[k, 1], data[k, 2]
     return g, -b / (2 * math.pi * data[k, 0])
 
@@ -150,7 +156,7 @@ def main(argv=None):
     unknown = set(wanted) - {row[0] for row in ROWS}
     if unknown:
         parser.error(f"unknown rows {sorted(unknown)}")
-    out = Path(args.out)
+    out = Path(args.out).resolve()
 
     # Export the schematic netlist
     kit = Kit("sky130A")
@@ -166,7 +172,7 @@ def main(argv=None):
         deck_netlist = variant(netlist, run_dir / "wlr_ota.spice", gain, pair_units)
         guess = 4e-9 * (args.f0 / 1e3) * math.sqrt(c1_pf * c2_pf) / 5.0 / gain
         result = trim(models, deck_netlist, row, run_dir, args.f0, guess)
-        g, c_lag = admittance(models, deck_netlist, corner, result["iref"], run_dir / "admittance")
+        g, c_lag = admittance(models, deck_netlist, corner, result["iref"], run_dir / "admittance", args.f0)
         results.append((row, result, g, c_lag))
 
     # Print the table
@@ -176,7 +182,7 @@ def main(argv=None):
     for row, r, g, c_lag in results:
         name, gain, pair_units, c1_pf, c2_pf, corner, cap_model = row
         print(f"| {name} | {gain} | {c1_pf} | {c2_pf} | {corner} | {cap_model} | {r['iref'] * 1e9:.3f} | {r['f0']:.1f} | "
-              f"{r['peak']:.2f} | {r['peak_hz']:.0f} | {r['dc']:.3f} | {r['idd'] * 1e9:.1f} | {g * 1e9:.1f} | {c_lag:.3f} |")
+              f"{r['peak']:.2f} | {r['peak_hz']:.0f} | {r['dc']:.3f} | {r['idd'] * 1e9:.1f} | {g * 1e9:.1f} | {c_lag * 1e12:.3f} |")
     return 0
 
 

@@ -1,0 +1,127 @@
+Well-to-drain coupling study
+============================
+
+This study sets the output mirror gain M of the sky130A wide-linear-range OTA, the two capacitors of the
+second-order section and the area of the input pair, so that the section's peak gain stays inside its row.
+It runs on the netlist that xschem exports from ``xschem/wlr_ota.sch``.
+
+The design
+----------
+
+The section uses the OTA as drawn in the schematic, with an output mirror gain of 1 and unequal capacitors.
+
+=====================================  ===============================================
+Choice                                 Value
+=====================================  ===============================================
+Output mirror gain M                   1 (XNO1 and XNO2 have as many units as XND1)
+C1, on V1                              5 pF
+C2, on VOUT                            3 pF
+Input pair, per side                   10 units of W 16 um, L 2 um, nf 2 (320 um2)
+Peak gain at 1 kHz, tt, ss, ff         1.32 dB, 1.40 dB, 1.23 dB
+Supply current at 1 kHz, tt, ss, ff    109 nA, 102 nA, 122 nA
+=====================================  ===============================================
+
+With equal capacitors no gain M from 1 to 4 keeps the peak inside the row, so C2 is made smaller than C1 to
+take back the excess Q. The table under Results shows each alternative that was tried.
+
+Why the peak rises
+------------------
+
+Each OTA's current lags its input by a small phase at f0. The lag has two sources at the diode nodes D1 and D2.
+The pair's gate-to-well capacitance couples the well input into the diode node, because gate degeneration ties
+the pair's gate to its drain. The diode node also has a pole, set by the gate capacitance of the pair, the
+diode, the output mirror and the bump transistor against the diode's small conductance. Both act like a
+capacitance Clag in parallel with the transconductance, of opposite sign to C1 and C2.
+
+For equal transconductance gm and a lag a = Clag, the section's denominator becomes ::
+
+    s^2 (C1 C2 - C1 a + a^2) + s gm (C1 - 2 a) + gm^2
+
+so a lag of a tenth of C1 raises Q from 1 to about 1.2. The lag grows in proportion to M, because the mirror
+multiplies the current from the diode node, and in proportion to the area of the devices on that node. The
+offset row sets a floor on that area, and the supply budget sets a ceiling on C for a given f0, since the
+OTA's current grows with C.
+
+A first estimate took only the gate-to-well path, about 0.2 x 8.2 fF/um2 x 320 um2 = 0.5 pF per side with half
+of it reaching the diode, so 1 pF at M = 4. The simulated lag at M = 4 is 2.4 pF, because the pole of the
+diode node adds as much again as the coupling.
+
+Running the study
+-----------------
+
+You run every row from the repository root with ::
+
+    python3 benches/studies/coupling/run.py
+
+The script exports the schematic netlist with ``echolattice.netlist.export``, makes a copy for each row in
+which only the ``mult`` of the output mirror (XNO1, XNO2, XNC1, XNC2) or of the pair (XMA, XMB) changes, and
+runs ``section_ac.sp`` once per trim step. Each step scales the equal bias current by the ratio of the target
+to the measured f0 until f0 is within 0.5 % of the target. f0 is where the phase of VOUT / VIN crosses -90
+degrees. The peak is a parabola through the three highest points of the magnitude in log frequency.
+``ota_admittance.sp`` then measures one OTA at the trimmed bias with its output held at 1.2 V. Every run uses
+one ngspice thread and writes to ``build/studies/coupling/ROW/``. The whole table takes about five minutes.
+
+``--rows`` selects rows by name, ``--f0`` sets the target frequency and ``--out`` the run folder.
+
+The deck holds VIN at 1.2 V with an ac source of 1 V. OTA1 takes VIN and VOUT and drives V1 on C1. OTA2 takes
+V1 and VOUT and drives VOUT on C2. Both IB pins draw the same current. The capacitors are ideal, except in the
+row ``chosen_tt_mim``, which uses four units of ``sky130_fd_pr__cap_mim_m3_1`` per capacitor.
+
+Results
+-------
+
+All rows come from ``python3 benches/studies/coupling/run.py``, at f0 = 1 kHz. The pair has 10 units per side,
+except in the row ``m1_half_pair``, which has 5. Iref is the current drawn from each IB pin, IDD the section's supply current,
+Gm the transconductance of one OTA at f0 and Clag the equivalent capacitance of its lag,
+-Im(Y) / (2 pi f0).
+
+====================  ===  =====  =====  ======  =====  =======  =======  =====  =========
+Row                   M    C1 pF  C2 pF  Corner  Peak   Iref nA  IDD nA   Gm nS  Clag pF
+====================  ===  =====  =====  ======  =====  =======  =======  =====  =========
+m4                    4    5      5      tt      13.82  1.219    71.2     38.5   2.415
+m2                    2    5      5      tt      4.58   2.362    90.0     39.4   1.131
+m1                    1    5      5      tt      2.73   4.679    131.1    38.8   0.599
+m1_half_pair          1    5      5      tt      2.31   4.402    123.3    35.7   0.474
+m1_c7p5               1    7.5    7.5    tt      2.20   6.637    185.7    54.5   0.622
+chosen_tt             1    5      3      tt      1.32   3.902    109.3    32.5   0.587
+chosen_ss             1    5      3      ss      1.40   3.691    102.4    32.9   0.621
+chosen_ff             1    5      3      ff      1.23   4.289    121.5    32.0   0.548
+chosen_tt_mim         1    5      3      tt      1.32   3.901    109.3    32.5   0.587
+chosen_halved_c1      1    2.5    3      tt      4.92   2.870    80.5     24.0   0.567
+====================  ===  =====  =====  ======  =====  =======  =======  =====  =========
+
+Peak is the peak of the magnitude in dB. The specification's row allows 0.25 dB to 2.25 dB.
+
+The plan's M = 4 peaks at 13.8 dB, and M = 2 at 4.6 dB. M = 1 with equal capacitors still peaks at 2.7 dB.
+Halving the pair brings that to 2.3 dB and raises the offset, and 7.5 pF capacitors bring it to 2.2 dB at a
+supply current of 186 nA, over the 150 nA budget. C1 = 5 pF with C2 = 3 pF keeps the peak between 1.23 dB and
+1.40 dB at the three corners and the supply current under 122 nA. The row ``chosen_halved_c1`` is the
+halve_capacitor fault on this design, and its peak of 4.9 dB falls outside the row. The kit's MIM model is a
+plain capacitor of 2 fF/um2 on the grown area, so the MIM row repeats the ideal one.
+
+Over the bias range
+-------------------
+
+These rows come from ``python3 benches/studies/coupling/run.py --f0 100 --rows chosen_tt,chosen_ss,chosen_ff
+--out build/studies/coupling_100`` and the same command with ``--f0 10000`` and ``--out
+build/studies/coupling_10k``.
+
+======  ==========  =======  =======  =====  ==========  =======  =======  =====
+Corner  f0 target   Peak dB  Iref nA  Clag   f0 target   Peak dB  Iref nA  Clag
+======  ==========  =======  =======  =====  ==========  =======  =======  =====
+tt      100 Hz      1.06     0.368    0.471  10 kHz      1.76     43.612   0.752
+ss      100 Hz      1.10     0.344    0.491  10 kHz      1.85     41.282   0.789
+ff      100 Hz      0.99     0.407    0.450  10 kHz      1.63     47.323   0.705
+======  ==========  =======  =======  =====  ==========  =======  =======  =====
+
+Clag is in pF. The lag grows toward 10 kHz, and the peak rises with it but stays inside the row.
+
+Limits of the study
+-------------------
+
+The study runs on the schematic netlist, so it has no wiring capacitance and no well-to-substrate capacitance
+of the split n-wells. The extracted netlist adds both to the diode nodes and to the wells, and the ac bench
+on the extracted netlist decides the row. The ss and ff rows use the kit's ss and ff device models at 1.62 V and
+0 C and at 1.98 V and 70 C. The capacitors stay at their nominal value there, because the combined model
+library's ss and ff sections load the nominal capacitor parameters. No row includes mismatch, so a difference
+of a few percent between the two OTAs' currents moves the peak by about 0.1 dB more.
