@@ -8,7 +8,7 @@ INSTALLED = $(VENV)/.installed
 # Blocks built by make all
 OTA_KITS = sky130A
 
-.PHONY: all ota test signoff clean venv
+.PHONY: all ota ota-char test signoff clean venv
 
 all: $(addprefix ota-,$(OTA_KITS))
 
@@ -34,6 +34,10 @@ test: venv
 	$(PYTHON) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest ran no test"; exit 1; fi; \
 	exit $$status
+
+# Characterise the OTA on its extracted netlist at every locked corner
+ota-char: ota-sky130A
+	signoff sim signoff/sos_sky130.toml ota_transfer op_margin --out build/char/wlr_ota
 
 signoff: all
 	bash scripts/signoff_all.sh

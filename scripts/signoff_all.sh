@@ -58,10 +58,12 @@ for config in "${configurations[@]}"; do
     seconds_of[$config]=$((SECONDS - started))
 
     # Judge the verdict
+    # signoff follows the verdict word with the configuration's name and a summary, so only the
+    # first two words of the last line are compared.
     last="$(last_line "$log")"
     verdict="none"
-    if [[ "$last" =~ ^SIGNOFF\ [A-Z]+$ ]]; then
-        verdict="${last#SIGNOFF }"
+    if [[ "$last" =~ ^SIGNOFF\ (PASS|OPEN|PARTIAL|FAIL|ERROR)(\ .*)?$ ]]; then
+        verdict="${BASH_REMATCH[1]}"
     fi
 
     reasons=()
@@ -76,12 +78,12 @@ for config in "${configurations[@]}"; do
     if grep -q '^Traceback (most recent call last):' "$log"; then
         reasons+=("traceback in output")
     fi
-    case "$last" in
-        "SIGNOFF PASS" | "SIGNOFF OPEN") ;;
-        "SIGNOFF PARTIAL") reasons+=("SIGNOFF PARTIAL left checks out") ;;
-        "SIGNOFF FAIL" | "SIGNOFF ERROR") reasons+=("$last") ;;
+    case "$verdict" in
+        PASS | OPEN) ;;
+        PARTIAL) reasons+=("SIGNOFF PARTIAL left checks out") ;;
+        FAIL | ERROR) reasons+=("SIGNOFF $verdict") ;;
         *)
-            if grep -Eq '^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)$' "$log"; then
+            if grep -Eq '^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)( |$)' "$log"; then
                 reasons+=("verdict is not the last line")
             else
                 reasons+=("no verdict")

@@ -9,14 +9,21 @@ from pathlib import Path
 
 import pytest
 
+from echolattice.kit import Kit
+from echolattice.netlist import export
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "benches" / "ota" / "run.sh"
 TRANSFER = ROOT / "benches" / "ota" / "transfer.sp"
 OP = ROOT / "benches" / "ota" / "op.sp"
 CASES = Path(__file__).parent / "cases"
+PROBE = CASES / "ota_transfer_probe.sp"
 FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NGSPICE_HANG_GUARD_S = 300
 TOLERANCE = 0.02
+GM_AGREEMENT = 0.005
+SECTION_C = 3.873e-12
+POINTS = ((1, 100), (2, 1000), (3, 10000))
 SHELL = shutil.which("sh") or "/bin/sh"
 
 
@@ -48,32 +55,101 @@ def figures(result, names):
     return values
 
 
+def no_figures(result):
+    return not re.search(rf"^\w+ = {FIGURE}\s*$", result.stdout, flags=re.MULTILINE)
+
+
 def read_log(run_dir, bench):
     log = run_dir / f"{bench}_tt" / "run.log"
     return log.read_text() if log.is_file() else ""
 
 
+def target_gm_ns(f0_hz):
+    return 2 * math.pi * f0_hz * SECTION_C * 1e9
+
+
 def transfer_names():
-    return [f"{figure}_{k}{unit}" for k in (1, 2, 3)
-            for figure, unit in (("gm", "_ns"), ("itail", "_na"), ("iref", "_na"), ("ib_over_gm", "_v"), ("gain", ""))]
+    return [f"{figure}_{k}{unit}" for k, _ in POINTS
+            for figure, unit in (("gm", "_ns"), ("iref", "_na"), ("itail", "_na"), ("ib_over_gm", "_v"))]
+
+
+def probe_names():
+    return [f"{figure}_{k}{unit}" for k, _ in POINTS
+            for figure, unit in (("gm", "_ns"), ("iref", "_na"), ("itail_probe", "_na"), ("gm_core", "_ns"),
+                                 ("gain", ""))]
 
 
 # Transconductance
 
 def test_transfer_recovers_known_gm(tmp_path):
-    # The bench trims the reference to gm = 2 pi f0 C with C = 5 pF. The fixture mirrors four times
-    # the reference into its tail, splits it with Ib/gm = 0.5 V and drives the output with a gain
-    # of 3, so gm = 3 * 2 * Itail.
+    # The bench trims the reference to gm = 2 pi f0 C with C = 3.873 pF. The fixture mirrors eight
+    # times the reference into its tail, splits it with a core Ib/gm of 0.5 V and drives the output
+    # with a gain of 3, so gm = 3 * 2 * Itail and the OTA's Ib/gm is 1/6 V.
     values = figures(run_bench(TRANSFER, CASES / "ota_gm_fixture.spice", tmp_path), transfer_names())
-    for k, f0_hz in ((1, 100), (2, 1000), (3, 10000)):
-        gm_ns = 2 * math.pi * f0_hz * 5e-12 * 1e9
+    for k, f0_hz in POINTS:
+        gm_ns = target_gm_ns(f0_hz)
         tail_na = gm_ns / 6
-        print(f"point {k}: hand gm {gm_ns:.4g} nS, hand tail {tail_na:.4g} nA")
+        print(f"point {k}: hand gm {gm_ns:.4g} nS, tail {tail_na:.4g} nA, reference {tail_na / 8:.4g} nA; "
+              f"bench {values[f'gm_{k}_ns']:.4g} nS, {values[f'itail_{k}_na']:.4g} nA, "
+              f"{values[f'iref_{k}_na']:.4g} nA, {values[f'ib_over_gm_{k}_v']:.4g} V")
         assert values[f"gm_{k}_ns"] == pytest.approx(gm_ns, rel=TOLERANCE)
         assert values[f"itail_{k}_na"] == pytest.approx(tail_na, rel=TOLERANCE)
-        assert values[f"iref_{k}_na"] == pytest.approx(tail_na / 4, rel=TOLERANCE)
-        assert values[f"ib_over_gm_{k}_v"] == pytest.approx(0.5, rel=TOLERANCE)
+        assert values[f"iref_{k}_na"] == pytest.approx(tail_na / 8, rel=TOLERANCE)
+        assert values[f"ib_over_gm_{k}_v"] == pytest.approx(1 / 6, rel=TOLERANCE)
+
+
+def test_transfer_needs_no_device_names(tmp_path):
+    # The fixture has no transistors and gives gm = 2 S per ampere of reference, so the
+    # reference is gm / 2, the tail 8 times that and the OTA's Ib/gm 4 V.
+    values = figures(run_bench(TRANSFER, CASES / "ota_margin_fixture.spice", tmp_path), transfer_names())
+    for k, f0_hz in POINTS:
+        gm_ns = target_gm_ns(f0_hz)
+        print(f"point {k}: hand reference {gm_ns / 2:.4g} nA, bench {values[f'iref_{k}_na']:.4g} nA, "
+              f"Ib/gm {values[f'ib_over_gm_{k}_v']:.4g} V")
+        assert values[f"gm_{k}_ns"] == pytest.approx(gm_ns, rel=TOLERANCE)
+        assert values[f"iref_{k}_na"] == pytest.approx(gm_ns / 2, rel=TOLERANCE)
+        assert values[f"itail_{k}_na"] == pytest.approx(4 * gm_ns, rel=TOLERANCE)
+        assert values[f"ib_over_gm_{k}_v"] == pytest.approx(4, rel=TOLERANCE)
+
+
+def test_probe_recovers_known_currents(tmp_path):
+    # On the known-gm fixture the probe reads a tail of gm / 6, a core gm of gm / 3 and a gain of 3
+    values = figures(run_bench(PROBE, CASES / "ota_gm_fixture.spice", tmp_path), probe_names())
+    for k, f0_hz in POINTS:
+        gm_ns = target_gm_ns(f0_hz)
+        print(f"point {k}: hand tail {gm_ns / 6:.4g} nA, probe {values[f'itail_probe_{k}_na']:.4g} nA, "
+              f"core gm {values[f'gm_core_{k}_ns']:.4g} nS, gain {values[f'gain_{k}']:.4g}")
+        assert values[f"gm_{k}_ns"] == pytest.approx(gm_ns, rel=TOLERANCE)
+        assert values[f"iref_{k}_na"] == pytest.approx(gm_ns / 48, rel=TOLERANCE)
+        assert values[f"itail_probe_{k}_na"] == pytest.approx(gm_ns / 6, rel=TOLERANCE)
+        assert values[f"gm_core_{k}_ns"] == pytest.approx(gm_ns / 3, rel=TOLERANCE)
         assert values[f"gain_{k}"] == pytest.approx(3, rel=TOLERANCE)
+
+
+def test_transfer_matches_probe_on_schematic(tmp_path):
+    # Export the schematic netlist here, so that the test does not depend on build/
+    netlist = export(Kit("sky130A"), "wlr_ota", tmp_path / "netlist")
+    bench = figures(run_bench(TRANSFER, netlist, tmp_path / "bench"), transfer_names())
+    probe = figures(run_bench(PROBE, netlist, tmp_path / "probe"), probe_names())
+
+    # Compare the tail, gm and Ib/gm point by point
+    misses = []
+    for k, f0_hz in POINTS:
+        tail_na = probe[f"itail_probe_{k}_na"]
+        gm_core_ns = probe[f"gm_core_{k}_ns"]
+        gain = probe[f"gain_{k}"]
+        ib_over_gm_v = tail_na / (gm_core_ns * gain)
+        print(f"point {k} at {f0_hz} Hz: gm {bench[f'gm_{k}_ns']:.5g} nS (probe {probe[f'gm_{k}_ns']:.5g}), "
+              f"iref {bench[f'iref_{k}_na']:.5g} nA, itail {bench[f'itail_{k}_na']:.5g} nA "
+              f"(probe {tail_na:.5g}), Ib/gm {bench[f'ib_over_gm_{k}_v']:.5g} V (probe {ib_over_gm_v:.5g}), "
+              f"core gm {gm_core_ns:.5g} nS, gain {gain:.4g}")
+        if bench[f"itail_{k}_na"] != pytest.approx(tail_na, rel=TOLERANCE):
+            misses.append(f"point {k}: itail {bench[f'itail_{k}_na']:.5g} nA against XPT2 {tail_na:.5g} nA")
+        if bench[f"gm_{k}_ns"] != pytest.approx(probe[f"gm_{k}_ns"], rel=GM_AGREEMENT):
+            misses.append(f"point {k}: gm {bench[f'gm_{k}_ns']:.5g} nS against {probe[f'gm_{k}_ns']:.5g} nS")
+        if bench[f"ib_over_gm_{k}_v"] != pytest.approx(ib_over_gm_v, rel=TOLERANCE):
+            misses.append(f"point {k}: Ib/gm {bench[f'ib_over_gm_{k}_v']:.5g} V against {ib_over_gm_v:.5g} V")
+    assert not misses, "\n".join(misses)
 
 
 def test_transfer_of_swapped_inputs_fails(tmp_path):
@@ -119,10 +195,25 @@ def test_op_of_swapped_inputs_fails(tmp_path):
 
 # Runs that cannot give a figure
 
-def test_transfer_without_its_devices_fails(tmp_path):
-    result = run_bench(TRANSFER, CASES / "ota_margin_fixture.spice", tmp_path)
+def test_probe_without_its_devices_fails(tmp_path):
+    result = run_bench(PROBE, CASES / "ota_margin_fixture.spice", tmp_path)
     assert result.returncode != 0
-    assert not re.search(rf"^\w+ = {FIGURE}\s*$", result.stdout, flags=re.MULTILINE)
+    assert "no current of XND1, XND2 or XPT2" in read_log(tmp_path, "ota_transfer_probe")
+    assert no_figures(result)
+
+
+def test_transfer_of_missing_netlist_fails(tmp_path):
+    result = run_bench(TRANSFER, tmp_path / "absent.spice", tmp_path)
+    assert result.returncode != 0
+    assert "is missing" in result.stderr
+    assert no_figures(result)
+
+
+def test_transfer_of_garbled_netlist_fails(tmp_path):
+    # The garbled case defines a pair with a width that is not a number and no wlr_ota
+    result = run_bench(TRANSFER, CASES / "netlist_garbled.spice", tmp_path)
+    assert result.returncode != 0
+    assert no_figures(result)
 
 
 def test_op_without_source_node_fails(tmp_path):

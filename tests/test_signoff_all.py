@@ -17,8 +17,12 @@ printf 'start %s %s\\n' "$1" "$2" >> "$STAND_IN_CALLS"
 """
 
 OPEN = PRELUDE + """echo "checking $2"
-echo "SIGNOFF OPEN"
+echo "SIGNOFF OPEN $(basename "$2" .toml) (not signed off): 4 passed; open: spec"
 printf 'end %s\\n' "$2" >> "$STAND_IN_CALLS"
+"""
+
+BARE_OPEN = PRELUDE + """echo "checking $2"
+echo "SIGNOFF OPEN"
 """
 
 PASS = PRELUDE + """echo "checking $2"
@@ -36,7 +40,7 @@ FAILING = {
         ["killed by signal 9", "no verdict"],
     ),
     "partial": (
-        PRELUDE + 'echo "SIGNOFF PARTIAL"\n',
+        PRELUDE + 'echo "SIGNOFF PARTIAL a (not signed off): 2 passed; not run: spec"\n',
         ["SIGNOFF PARTIAL left checks out"],
     ),
     "open_exit_1": (
@@ -60,8 +64,8 @@ FAILING = {
         + 'echo "Traceback (most recent call last):"\necho "KeyError: x"\necho "SIGNOFF OPEN"\n',
         ["traceback in output"],
     ),
-    "verdict_with_spaces": (
-        PRELUDE + 'echo "SIGNOFF PASS "\n',
+    "verdict_word_run_on": (
+        PRELUDE + 'echo "SIGNOFF PASSED"\n',
         ["no verdict"],
     ),
 }
@@ -115,7 +119,8 @@ def table_row(output, config):
 
 # Passing stand-ins
 
-@pytest.mark.parametrize("body, verdict, result", [(OPEN, "OPEN", "open"), (PASS, "PASS", "signed off")])
+@pytest.mark.parametrize("body, verdict, result", [
+    (OPEN, "OPEN", "open"), (BARE_OPEN, "OPEN", "open"), (PASS, "PASS", "signed off")])
 def test_every_configuration_passes(tmp_path, body, verdict, result):
     project = make_project(tmp_path)
     outcome, calls = run_step(tmp_path, project, write_stand_in(tmp_path, body, verdict.lower()))

@@ -1,9 +1,14 @@
 wlr_ota transfer: gm and Ib/gm at three tails
 
-* Bias for gm = 2 pi f0 C at f0 = 100 Hz, 1 kHz and 10 kHz on 5 pF
-.param cint=5p step=5m
+* Bias for gm = 2 pi f0 C at f0 = 100 Hz, 1 kHz and 10 kHz
+* C is the geometric mean of C1 = 5 pF and C2 = 3 pF, the equal-bias value for the section.
+.param cint=3.873p step=5m
 .csparam cint={cint}
 .csparam step={step}
+
+* Tail over reference, XPT1 over XPB1
+.param ratio=8
+.csparam ratio={ratio}
 
 * Resolve sub-nanoampere differences in the output current
 .options abstol=1e-16 reltol=1e-6 vntol=1e-9 gmin=1e-15
@@ -21,9 +26,6 @@ set ns = _ns
 set na = _na
 set v = _v
 set iset = 1e-9
-
-* Save device currents by instance name, which only the schematic netlist keeps
-save all @m.xdut.xpt2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xnd1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xnd2.msky130_fd_pr__nfet_01v8[id]
 
 foreach k 1 2 3
   * trim the reference until gm = 2 pi f0 C
@@ -45,32 +47,24 @@ foreach k 1 2 3
   alter iref dc = $iset
   dc vdiff -$&step $&step $&step
 
-  * take the OTA and core transconductance
-  let gm_core = 0
-  let itail = 0
-  let iout = i(vout)
-  let icore = @m.xdut.xnd2.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xnd1.msky130_fd_pr__nfet_01v8[id]
-  let gm_ota = (iout[2] - iout[0])/(2*step)
-  let gm_core = (icore[2] - icore[0])/(2*step)
-  let itail = abs(@m.xdut.xpt2.msky130_fd_pr__pfet_01v8[id][1])
-
-  * stop when a device current was not found
-  if (gm_core = 0) | (itail = 0)
-    echo "Error: no current of XND1, XND2 or XPT2 in wlr_ota, which needs the schematic netlist"
+  * take the OTA transconductance
+  let gm_ota = (i(vout)[2] - i(vout)[0])/(2*step)
+  if gm_ota <= 0
+    echo "Error: gm of wlr_ota is not positive at a reference of $iset A"
     quit 1
   end
 
   * print the figures of this tail
+  let reference = $iset
+  let itail = ratio*reference
   let gm_ns = gm_ota*1e9
+  let iref_na = reference*1e9
   let itail_na = itail*1e9
-  let iref_na = $iset*1e9
-  let ib_over_gm = itail/gm_core
-  let out_gain = gm_ota/gm_core
+  let ib_over_gm = itail/gm_ota
   echo "gm_$k$ns = $&gm_ns"
-  echo "itail_$k$na = $&itail_na"
   echo "iref_$k$na = $&iref_na"
+  echo "itail_$k$na = $&itail_na"
   echo "ib_over_gm_$k$v = $&ib_over_gm"
-  echo "gain_$k = $&out_gain"
 end
 .endc
 

@@ -11,10 +11,10 @@ msky130_fd_pr__pfet_01v8 d g s b fixture_pmos w={w} l={l}
 msky130_fd_pr__nfet_01v8 d g s b fixture_nmos w={w} l={l}
 .ends
 
-* Mirror the reference four times into the tail
+* Mirror the reference eight times into the tail, as XPT1 over XPB1 does
 .subckt wlr_ota VDD VSS INP INN OUT IB
 XPB1 IB IB VDD VDD fixture_pfet w=1u l=1u
-XPT2 VS IB VDD VDD fixture_pfet w=4u l=1u
+XPT2 VS IB VDD VDD fixture_pfet w=8u l=1u
 VTAIL VS VSR 0
 RVS VSR VSS 1meg
 

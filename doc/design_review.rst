@@ -1,0 +1,154 @@
+Design review table
+===================
+
+This table follows every finding of the architecture's design review, and the cases of the second reading of
+the plan, to the test or run that covers it. A finding whose part is not built yet names the step of the
+architecture's "Order of work" that builds it. Severities are the review's own. The second reading gave no
+severities, so its rows say "case".
+
+You read the status column as follows. "Met" means the covering test or run exists and passes. "Open" means
+the part is not built, and the item stands in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 6
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+     - Status
+   * - DR1
+     - blocker
+     - A W/L = 1 pair on two stacked diodes puts the source 0.37 V above 1.1 V wells at tt, and leaves
+       0.01 V for the tail at ss, 1.62 V, 0 C.
+     - Wide pair (10 units of W 16 um, L 2 um, nf 2 per side), one NMOS diode under each degenerated gate,
+       a self-cascoded tail on the reference's gate line, 1.2 V input level.
+     - The project's rows ``source_well_bias`` and ``tail_headroom`` in ``signoff/sos_sky130.toml``, simulated
+       by the ``op_margin`` bench on the extracted OTA at every locked corner. The worst case is ss_cold_low
+       with 0.191 V of forward bias and 0.286 V of headroom (``signoff run signoff/sos_sky130.toml``).
+     - Met
+   * - DR2
+     - blocker
+     - Ib / gm near 0.6 V with 130 um2 mirrors gives 20 mV of offset at 3 sigma on sky130A.
+     - Every mirror device of the OTA is 320 um2 and the pair 320 um2 per side. Only OTA1 reaches VOUT at DC.
+     - The ``ota_transfer`` bench reports Ib / gm per corner (see the OTA datasheet). The offset row and
+       ``make mc-long`` come with the section, step 2. A 60-sample follower run during sizing gave a sigma
+       of 4.11 mV at tt, which is a sizing figure and not the row.
+     - Open (step 2)
+   * - DR3
+     - major
+     - The supply reached 196 nA to 274 nA against 200 nA.
+     - The output mirror gain is now 1 and not 4 (see the case R2-1 below), the tail is 8 times the reference,
+       and the cascodes need no bias branch. The section draws 102 nA to 122 nA at 1 kHz on the schematic,
+       from ``python3 benches/studies/coupling/run.py``.
+     - The section's op bench and its branch-sum cross-check, step 2.
+     - Open (step 2)
+   * - DR4
+     - blocker
+     - sg13_lv_nmos passes 12.3 nA at Vgs = 0 at ff and 70 C, more than the 100 Hz branch current.
+     - The one-fifth leakage rule and a higher core current on ihp-sg13g2.
+     - The tune bench at ff_hot_high on the IHP schematic and a leakage table, step 4.
+     - Open (step 4)
+   * - DR5
+     - major
+     - vdd_referenced_tail leaves PSRR at 1 kHz near the honest figure at tt, and a trim that cannot reach
+       1 kHz voids the run.
+     - Bias searches over 0.05 nA to 200 nA, a second fault entry on the peak gain.
+     - The two fault entries and a three-corner run of the patched schematic, step 2.
+     - Open (step 2)
+   * - DR6
+     - major
+     - narrow_write_access is hidden when its build recharacterises Liberty.
+     - The pattern bench takes its timing from the committed Liberty, and the fault's build keeps it.
+     - The fault entry and a schematic run at ss, step 6.
+     - Open (step 6)
+   * - DR7
+     - blocker
+     - A 3 ms tone with the store at transistor level takes days.
+     - A two-stage spur bench at tt.
+     - The periodic-load cross-check over 200 ns, step 9.
+     - Open (step 9)
+   * - DR8
+     - major
+     - The arcs check and Liberty characterisation do not fit the CI hour.
+     - Configurations run one after another, Liberty is committed, and the run list keeps measured times.
+     - ``doc/ci_budget.rst``, which comes with the section's layout, step 3. The OTA's configuration runs in
+       about 85 s on this 8-core machine (``signoff run signoff/sos_sky130.toml``).
+     - Open (step 3)
+   * - DR9
+     - major
+     - A configuration killed during extraction prints no verdict, and a bare ``wait`` returns 0.
+     - ``scripts/signoff_all.sh`` runs each configuration by itself and passes it only on exit 0 with a last
+       line of exactly ``SIGNOFF PASS`` or ``SIGNOFF OPEN``. A configuration that did not run fails CI.
+     - ``tests/test_signoff_all.py`` runs the step against stand-in commands that die without a verdict,
+       print ``SIGNOFF PARTIAL``, exit 1 after ``SIGNOFF OPEN``, skip a configuration, or find none.
+     - Met
+
+Noted without a failing case
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Handling
+     - Status
+   * - The thesis's schematic peaked 2 dB to 3 dB above 1.25 dB from well-to-drain coupling (Neuromorphic
+       Cochlear Implant, Chapter 2, section 2.7.1).
+     - The coupling study measures it on this OTA (case R2-1). The ac bench reports the coupling beside the
+       peak, step 2.
+     - Open (step 2)
+   * - The ideal equal-bias peak is 1.2494 dB.
+     - ``tests/test_ideal_peak.py`` derives it from the transfer function, finds it again by a numeric
+       maximum, and compares both with an ngspice run of two ideal transconductors, within 0.01 dB.
+     - Met
+   * - The read latch must be opaque during precharge, and the register file is a block.
+     - Rules for the register file, step 6.
+     - Open (step 6)
+   * - A pending row for a miss at one corner covers the row at every corner.
+     - ``signoff/pending`` names each section row by itself and not ``sos_sky130:*``, so the OTA's own rows
+       are judged.
+     - Met
+   * - The ``brief:next:`` rows keep a release closed.
+     - Kept in ``signoff/pending`` until the next-release blocks exist.
+     - Open (step 10)
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 18 6
+
+   * - Id
+     - Case
+     - Result and fix
+     - Covered by
+     - Status
+   * - R2-1
+     - The pair's gate-to-well capacitance, multiplied by the output mirror gain M = 4, pushes the section's
+       peak gain to about 4 dB.
+     - The case held and was worse than estimated. The section on the OTA's schematic at tt peaks at
+       13.8 dB with M = 4 and equal 5 pF capacitors, because the pole of the diode nodes adds to the
+       coupling. No M from 1 to 4 meets the row with equal capacitors. The OTA now has M = 1, and the
+       section takes C1 = 5 pF and C2 = 3 pF, which peaks at 1.23 dB to 1.40 dB over the three corners and
+       at 0.99 dB to 1.85 dB over f0 from 100 Hz to 10 kHz. All figures come from
+       ``python3 benches/studies/coupling/run.py`` (see the well-coupling study). C2 / C1 = q^2 no longer
+       gives Q = 1, so the section's constructor must carry the ratio that the study found.
+     - ``tests/test_coupling_study.py`` and the section's ac bench on the extracted layout, steps 2 and 3.
+     - Open (steps 2 and 3)
+   * - R2-2
+     - Alternating and checkerboard data cannot show a write decoder that ignores WA[2] or swaps two address
+       bits, and LVS passes a layout that matches a wrong schematic.
+     - Not built yet. The pattern bench must give every word a distinct value within its 16 cycles and
+       write all eight words before it reads them back, keeping the alternating data and the simultaneous
+       read and write in the remaining cycles. The rule stands in the reason of the ``regfile_sky130:*``
+       and ``regfile_sg13g2:*`` rows of ``signoff/pending``.
+     - The pattern bench, step 6.
+     - Open (step 6)

@@ -1,0 +1,140 @@
+Wide-linear-range OTA on sky130A
+================================
+
+``wlr_ota`` is the transconductor of the second-order section. It follows the wide-linear-range amplifier of
+the thesis (Neuromorphic Cochlear Implant, Chapter 2, section 2.5). The inputs are the n-wells of a PMOS pair,
+each pair device has its gate tied to its drain (gate degeneration) over one NMOS diode, two bump transistors
+in series take part of the tail around the origin, and self-cascoded mirrors carry the difference to the
+output. The schematic is ``xschem/wlr_ota.sch`` and its symbol ``xschem/wlr_ota.sym``. The layout is drawn by
+``echolattice/blocks/wlr_ota.py`` from the sizes in the exported schematic netlist.
+
+You build both views with ::
+
+    make ota KIT=sky130A
+
+which writes ``build/sky130A/wlr_ota/wlr_ota.spice`` and ``build/sky130A/wlr_ota/wlr_ota.gds``.
+
+Ports
+-----
+
+=====  =========  ==============================================================================
+Port   Direction  Function
+=====  =========  ==============================================================================
+VDD    supply     1.8 V
+VSS    supply     ground and substrate
+INP    input      non-inverting input, the well of the pair's side A
+INN    input      inverting input, the well of the pair's side B
+OUT    output     current output, positive for INP above INN
+IB     bias       reference current drawn out of the pin by an external sink, tail = 8 x IB
+=====  =========  ==============================================================================
+
+The output current is M (iB - iA), where iA and iB are the currents of the pair's two sides, so raising INP
+lowers iA and raises OUT.
+
+Circuit and sizes
+-----------------
+
+The IB pin is the gate and drain of a composite PMOS diode (XPB1 under XPB2). The tail source XPT1 mirrors it
+eight times, and XPT2 on the same gate line cascodes it. Every cascode in the OTA is such a self-cascode: the
+upper device has 32 times the W/L of the lower one, so the lower device keeps 50 mV to 100 mV across it in weak
+inversion without a separate bias branch. This matters at the slow corner, where the tail has little room.
+
+Every mirror device has 320 um2 of gate, and so does each side of the pair, for the offset budget. The output
+mirror gain M is 1 (XNO1 and XND1 have the same number of units), not the 4 of the first plan. The
+well-coupling study shows that M = 4 lets the pair's well capacitance and the pole of the diode nodes lift
+the section's peak gain to 13.8 dB.
+
+========  ========  ========  ========  ====  ====  ===================================
+Instance  Type      W (um)    L (um)    nf    mult  Role
+========  ========  ========  ========  ====  ====  ===================================
+XPB1      pfet      4         8         1     1     reference diode, lower
+XPB2      pfet      8         0.5       1     1     reference diode, upper
+XPT1      pfet      4         8         1     8     tail source
+XPT2      pfet      8         0.5       1     8     tail cascode
+XMA, XMB  pfet      16        2         2     10    input pair, split wells
+XND1/2    nfet      4         8         1     10    degeneration diodes
+XBU1/2    nfet      8         4         1     5     bump transistors
+XNO1/2    nfet      4         8         1     10    output mirrors
+XNC1/2    nfet      8         0.5       1     10    output cascodes
+XPM1/2    pfet      4         8         1     10    PMOS output mirror
+XPC1/2    pfet      8         0.5       1     10    PMOS output cascodes
+========  ========  ========  ========  ====  ====  ===================================
+
+W is the total over the fingers of one unit, and mult is the number of units.
+
+Layout
+------
+
+Each pair unit sits in its own n-well island with an n-tap on its side's input net, and the islands are
+placed in the order ABBA five times, with one dummy island at each end. The mirrors are interleaved so that
+both sides share one centroid. NMOS rows and the pair sit in a p-tap ring with p-tap strips between the rows,
+and the PMOS rows in an n-tap ring that fills its inside with n-well. Dummies at every row end have all
+terminals on the off rail. Routing runs on metal3 tracks between the rows, metal2 stubs and metal2 risers at the
+right edge, where every port is labelled on metal2.
+
+=====================  ===================  ==============================================
+Figure                 Value                Run
+=====================  ===================  ==============================================
+Size                   167.2 um x 184.6 um  ``make ota KIT=sky130A``
+Area                   30857 um2            ``signoff run signoff/sos_sky130.toml``
+DRC, LVS, extraction   clean                ``signoff run signoff/sos_sky130.toml``
+Guard rings            2 closed rings       ``python3 -m echolattice.check.enclosure --all-guarded``
+=====================  ===================  ==============================================
+
+Transconductance
+----------------
+
+The ``ota_transfer`` bench trims the reference until gm equals 2 pi f0 x 3.873 pF, the equal-bias value for the
+section's C1 = 5 pF and C2 = 3 pF, at f0 = 100 Hz, 1 kHz and 10 kHz. It holds OUT at 1.2 V and steps INP by 5 mV
+each way around INN = 1.2 V. The tail is eight times the reference, and Ib / gm is that tail over the OTA's gm,
+so it includes the real gain of the output mirror. All figures come from ``make ota-char`` (``signoff sim
+signoff/sos_sky130.toml ota_transfer op_margin``) on the extracted netlist.
+
+==============  ===========  =====================  =====================  =====================
+Corner          f0           gm (nS)                Tail (nA)              Ib / gm (V)
+==============  ===========  =====================  =====================  =====================
+tt              100 Hz       2.434                  2.234                  0.918
+tt              1 kHz        24.33                  23.08                  0.949
+tt              10 kHz       243.3                  251.0                  1.032
+ss_cold_low     100 Hz       2.434                  2.060                  0.846
+ss_cold_low     1 kHz        24.33                  21.50                  0.883
+ss_cold_low     10 kHz       243.3                  234.8                  0.965
+ff_hot_high     100 Hz       2.433                  2.510                  1.032
+ff_hot_high     1 kHz        24.33                  25.84                  1.062
+ff_hot_high     10 kHz       243.3                  277.2                  1.139
+==============  ===========  =====================  =====================  =====================
+
+On the schematic at tt and 1 kHz, the probe deck ``tests/cases/ota_transfer_probe.sp`` reads a core gm of
+26.93 nS from the diode currents and an output mirror gain of 0.904, so the core's own tail over gm is 0.857 V.
+The first plan expected 0.53 V to 0.62 V for the core before the bump transistors. The bump transistors take
+part of the tail, and the mirror gain below 1 comes from the low drain voltage of the self-cascodes' lower
+devices.
+
+Operating-point margins
+-----------------------
+
+The ``op_margin`` bench runs the OTA as a unity-gain follower with the input at 1.1 V, 1.2 V and 1.3 V, the
+peaks of a 100 mV tone around the section's input level. It steps the bias over seven points from f0 = 100 Hz
+to 10 kHz, trimmed on 5.6 pF, which is 5 pF at its high corner and more current than the section needs. It
+reports the largest forward bias of the pair's source over the lower well and the least voltage from VDD to
+the pair's source. The bounds are the project's rows ``source_well_bias`` and ``tail_headroom`` in
+``signoff/sos_sky130.toml``, which signoff holds at every locked corner on the extracted netlist.
+
+==============  =======================  =============  ==================  =============
+Corner          Forward bias, max (V)    Bound          Headroom, min (V)   Bound
+==============  =======================  =============  ==================  =============
+tt              0.106                    at most 0.25   0.552               at least 0.2
+ss_cold_low     0.191                    at most 0.25   0.286               at least 0.2
+ff_hot_high     -0.013                   at most 0.25   0.852               at least 0.2
+==============  =======================  =============  ==================  =============
+
+Every worst point is at f0 = 10 kHz, the forward bias at an input of 1.1 V and the headroom at 1.3 V. Figures
+from ``make ota-char``.
+
+Limits of these figures
+-----------------------
+
+The extracted netlist carries capacitance only, so the DC figures above match the schematic within 0.01 %.
+The margins cover the inputs at the tone's peaks with both wells equal. Near resonance the section's inner
+nodes swing more than the tone, and a well that drops further than 1.1 V takes the source-well forward bias
+past what this bench sees. The section's benches cover that case once the section exists.

@@ -30,7 +30,7 @@ On a fresh machine, two commands do the whole job, and each installs the Python 
 
 ## Reading the verdict
 
-Each configuration's run ends in a verdict line, and its full output is saved in `build/signoff-logs/NAME.out`. signoff's own report is in `build/signoff/NAME/report.json`.
+Each configuration's run ends in a verdict line, and its full output is saved in `build/signoff-logs/NAME.out`. signoff's own report is in `build/signoff/NAME/report.json`. The verdict line starts with one of the verdicts below, and signoff follows it with the configuration's name and a summary. Only a last line of `SIGNOFF PASS` is signed off.
 
 | Last line | Meaning | CI |
 |---|---|---|
@@ -47,6 +47,7 @@ A configuration also fails CI when signoff exits with a non-zero code, when its 
 |---|---|
 | `make all` | every block and view on every kit built so far |
 | `make ota KIT=sky130A` | the wide-linear-range OTA on one kit, in `build/KIT/wlr_ota/` |
+| `make ota-char` | the OTA's transfer and operating-point benches on its extracted netlist at every locked corner |
 | `make signoff` | `make all`, then `signoff run` on every configuration |
 | `make test` | the unit tests, which fail when no test runs |
 | `make clean` | removes `build/` and keeps `.venv` |
