@@ -12,20 +12,6 @@ class Ring:
     net: str
     inner: tuple
     outer: tuple
-    strap_width: float
-
-    def side_center(self, side):
-        """Centre line of one side's strap as (x1, y1, x2, y2)."""
-        x1, y1, x2, y2 = self.outer
-        half = (self.outer[2] - self.inner[2])
-        offset = half / 2
-        if side == "bottom":
-            return (x1, y1 + offset, x2, y1 + offset)
-        if side == "top":
-            return (x1, y2 - offset, x2, y2 - offset)
-        if side == "left":
-            return (x1 + offset, y1, x1 + offset, y2)
-        return (x2 - offset, y1, x2 - offset, y2)
 
 
 def _contacts(canvas, size, space, start, stop, fixed, horizontal, layer):
@@ -115,4 +101,4 @@ def guard_ring(kit, canvas, around, kind="psub", name="ring", net="VSS"):
         canvas.rect("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
 
     canvas.label("text", f"guard:{name}:{kind}", outer[0] + width / 2, outer[1] + width / 2)
-    return Ring(name, kind, net, tuple(around), outer, strap)
+    return Ring(name, kind, net, tuple(around), outer)

@@ -70,12 +70,6 @@ class Row:
             found.append(Pin(unit.gate, gate_x, self.y + (bar[1] + bar[3]) / 2, "down"))
         return found
 
-    def centroid(self, tag):
-        xs = [x for unit, x in zip(self.units, self.xs) if unit.tag == tag]
-        if not xs:
-            raise ValueError(f"row has no unit tagged {tag!r}")
-        return sum(xs) / len(xs)
-
 
 def gate_bar(device):
     """Metal1 bar joining the bottom gate contacts, as (x1, y1, x2, y2) relative to the device."""
