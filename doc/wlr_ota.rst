@@ -75,8 +75,8 @@ right edge, where every port is labelled on metal2.
 =====================  ===================  ==============================================
 Figure                 Value                Run
 =====================  ===================  ==============================================
-Size                   167.2 um x 184.6 um  ``make ota KIT=sky130A``
-Area                   30857 um2            ``signoff run signoff/sos_sky130.toml``
+Size                   168.2 um x 148.5 um  ``make ota KIT=sky130A``
+Area                   24977 um2            ``signoff run signoff/sos_sky130.toml``
 DRC, LVS, extraction   clean                ``signoff run signoff/sos_sky130.toml``
 Guard rings            2 closed rings       ``python3 -m echolattice.check.enclosure --all-guarded``
 =====================  ===================  ==============================================

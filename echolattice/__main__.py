@@ -39,10 +39,12 @@ def main(argv=None):
     build_parser.add_argument("--kit", required=True)
     build_parser.add_argument("--root", default="build")
     args = parser.parse_args(argv)
+    from echolattice.netlist import NetlistError
+
     try:
         if args.command == "build":
             build(args.block, args.kit, args.root)
-    except (KitError, ValueError, OSError) as error:
+    except (KitError, NetlistError, ValueError, OSError) as error:
         print(f"echolattice: {error}", file=sys.stderr)
         return 1
     return 0

@@ -14,6 +14,7 @@ from echolattice.prim.row import GAP, Unit, make_row
 NAME = "wlr_ota"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IB")
 MIN_ROW_WIDTH = 60.0
+ROW_WIDTH_OVER_PAIR = 1.1
 
 # Instance groups, bottom row first
 NMOS_MIRRORS = ("XND1", "XNO1", "XND2", "XNO2")
@@ -57,20 +58,27 @@ def _rows_for(kit, library, sizes, names, rails, limit):
         devices[name] = library.get(cell)
         counts[name] = item["mult"]
     total = sum((devices[n].width + GAP) * counts[n] for n in names)
-    ends = 2 * (max(device.width for device in devices.values()) + GAP)
-    rows = max(1, math.ceil(total / max(limit - ends, ends)))
-    built = []
-    for share in split_counts(counts, rows):
-        order = interleave({n: c for n, c in share.items() if c}, strict=False)
-        units = []
-        for name in order:
-            d, g, s, _ = sizes[name]["nets"]
-            units.append(Unit(devices[name], s, d, g, name=name, tag=name))
-        rail = rails["VDD"] if _kind(sizes[order[0]]["model"]) == "pmos" else rails["VSS"]
-        left = Unit(units[0].device, rail, rail, rail, name="dummy", tag="dummy")
-        right = Unit(units[-1].device, rail, rail, rail, name="dummy", tag="dummy")
-        built.append(make_row(kit, [left] + units + [right]))
+    first = max(1, math.ceil(total / limit))
+
+    # Add rows until the widest one fits
+    for rows in range(first, sum(counts.values()) + 1):
+        widths = {n: devices[n].width + GAP for n in names}
+        built = [_one_row(kit, devices, sizes, share, rails) for share in split_counts(counts, rows, widths)]
+        if max(row.width for row in built) <= limit:
+            return built
     return built
+
+
+def _one_row(kit, devices, sizes, share, rails):
+    order = interleave({n: c for n, c in share.items() if c}, strict=False)
+    units = []
+    for name in order:
+        d, g, s, _ = sizes[name]["nets"]
+        units.append(Unit(devices[name], s, d, g, name=name, tag=name))
+    rail = rails["VDD"] if _kind(sizes[order[0]]["model"]) == "pmos" else rails["VSS"]
+    left = Unit(units[0].device, rail, rail, rail, name="dummy", tag="dummy")
+    right = Unit(units[-1].device, rail, rail, rail, name="dummy", tag="dummy")
+    return make_row(kit, [left] + units + [right])
 
 
 def _pair_rows(kit, library, sizes):
@@ -109,7 +117,7 @@ def build(kit, netlist, outdir, devices_root="build/devices"):
 
     # Fold every group to the width of the input pair's rows
     pair = _pair_rows(kit, library, sizes)
-    limit = max(MIN_ROW_WIDTH, max(row.width for row in pair))
+    limit = max(MIN_ROW_WIDTH, ROW_WIDTH_OVER_PAIR * max(row.width for row in pair))
     rows = []
     rows += _rows_for(kit, library, sizes, NMOS_MIRRORS, rails, limit)
     rows += _rows_for(kit, library, sizes, NMOS_UPPER, rails, limit)

@@ -5,13 +5,13 @@ from dataclasses import dataclass, field
 from echolattice.prim.guard import guard_ring, tap_strip
 from echolattice.prim.row import draw_row
 
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.75
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.2
 RISER_WIDTH = 0.3
 RISER_PITCH = 0.8
-ROW_CLEAR = 1.0
-RING_CLEAR = 1.2
+ROW_CLEAR = 0.5
+RING_CLEAR = 0.8
 RING_X_CLEAR = 2.0
 RING_PIN_INSET = 0.6
 STRIP_INSET = 1.0

@@ -53,19 +53,23 @@ def interleave(counts, strict=True):
     return half + middle + half[::-1]
 
 
-def split_counts(counts, rows):
+def split_counts(counts, rows, widths=None):
     """Share each tag's units over several rows in pairs, keeping row lengths even.
 
-    Pairs go round the rows in turn, starting each tag where the last one stopped,
-    so rows differ by at most one pair. A tag's odd unit goes to the middle row.
+    Each pair goes to the row that is shortest so far, widest tags first, where
+    `widths` gives the drawn width of one unit of each tag (1 when not given).
+    A tag's odd unit goes to the middle row.
     """
+    widths = widths or {}
     shares = [{tag: 0 for tag in counts} for _ in range(rows)]
-    turn = 0
-    for tag, number in counts.items():
-        pairs, rest = divmod(number, 2)
+    lengths = [0.0] * rows
+    for tag in sorted(counts, key=lambda t: -widths.get(t, 1.0)):
+        pairs, rest = divmod(counts[tag], 2)
         for _ in range(pairs):
-            shares[turn % rows][tag] += 2
-            turn += 1
+            index = min(range(rows), key=lambda i: (lengths[i], i))
+            shares[index][tag] += 2
+            lengths[index] += 2 * widths.get(tag, 1.0)
         if rest:
             shares[rows // 2][tag] += 1
+            lengths[rows // 2] += widths.get(tag, 1.0)
     return shares

@@ -1,0 +1,46 @@
+"""Command line"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run(*arguments, cwd=ROOT):
+    print("python -m echolattice " + " ".join(arguments))
+    return subprocess.run([sys.executable, "-m", "echolattice", *arguments], cwd=cwd,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_build_ota_writes_layout_and_netlist(tmp_path):
+    result = run("build", "ota", "--kit", "sky130A", "--root", str(tmp_path))
+    assert result.returncode == 0, result.stdout + result.stderr
+    gds = tmp_path / "sky130A" / "wlr_ota" / "wlr_ota.gds"
+    netlist = tmp_path / "sky130A" / "wlr_ota" / "wlr_ota.spice"
+    assert gds.is_file() and netlist.is_file()
+    assert ".subckt wlr_ota VDD VSS INP INN OUT IB" in netlist.read_text()
+
+    # Check the ports are labelled in the top cell
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    labels = {shape.text_string for index in layout.layer_indexes()
+              for shape in top.shapes(index).each() if shape.is_text()}
+    print(f"labels in {top.name}: {sorted(labels)}")
+    assert {"VDD", "VSS", "INP", "INN", "OUT", "IB"} <= labels
+
+
+def test_unknown_kit_fails():
+    result = run("build", "ota", "--kit", "nokit")
+    assert result.returncode == 1
+    assert "unknown kit 'nokit'" in result.stderr
+    assert "sky130A" in result.stderr
+
+
+def test_unknown_block_fails():
+    result = run("build", "mixer", "--kit", "sky130A")
+    assert result.returncode != 0
+    assert "invalid choice" in result.stderr
