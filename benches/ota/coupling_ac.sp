@@ -34,7 +34,6 @@ let iset = @i1[dc]
 let f0 = 0
 let step = 0
 let trimmed = 0
-let crossed = 1
 
 while step < max_steps
   let step = step + 1
@@ -132,7 +131,7 @@ if trimmed = 1
 else
   * Print a peak far outside the row, so that a failed trim can never pass it.
   let iref_na = iset*1e9
-  echo "trim failed after $&step steps, peak_db is set to 99 dB"
+  echo "trim failed at step $&step, peak_db is set to 99 dB"
   echo "trim_steps = $&step"
   echo "f0_hz = $&f0"
   echo "iref_na = $&iref_na"

@@ -123,5 +123,11 @@ The study runs on the schematic netlist, so it has no wiring capacitance and no 
 of the split n-wells. The extracted netlist adds both to the diode nodes and to the wells, and the ac bench
 on the extracted netlist decides the row. The ss and ff rows use the kit's ss and ff device models at 1.62 V and
 0 C and at 1.98 V and 70 C. The capacitors stay at their nominal value there, because the combined model
-library's ss and ff sections load the nominal capacitor parameters. No row includes mismatch, so a difference
-of a few percent between the two OTAs' currents moves the peak by about 0.1 dB more.
+library's ss and ff sections load the nominal capacitor parameters. signoff's locked corners also move the
+capacitors, to their high corner at ss_cold_low and their low corner at ff_hot_high, so the ``coupling_ac``
+bench in ``signoff/sos_sky130.toml`` gives a different order of the corners. No row includes mismatch, so a
+difference of a few percent between the two OTAs' currents moves the peak by about 0.1 dB more.
+
+The design relies on the lag. With ideal transconductors and C2 / C1 = 0.6 the section would peak at only
+0.12 dB, below the row's minimum of 0.25 dB, so the peak tracks the OTA's diode-node capacitance and the
+well coupling.

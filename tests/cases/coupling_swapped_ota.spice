@@ -8,7 +8,8 @@
 VREF VDD IB 0
 
 * Drive the output with gm = gm_per_ampere * Iref^gm_exponent and no lag
-BOUT VSS OUT I = {gm_per_ampere}*pow(i(VREF), {gm_exponent})*V(INP,INN)
+* Offset the reference by 1e-18 A so that the power has a finite slope at the first iteration.
+BOUT VSS OUT I = {gm_per_ampere}*pow(abs(i(VREF)) + 1e-18, {gm_exponent})*V(INP,INN)
 
 * Load the inputs
 CINP INP VSS {c_inp}
