@@ -37,7 +37,7 @@ test: venv
 
 # Characterise the OTA on its extracted netlist at every locked corner
 ota-char: ota-sky130A
-	signoff sim signoff/sos_sky130.toml ota_transfer op_margin --out build/char/wlr_ota
+	signoff sim signoff/sos_sky130.toml ota_transfer op_margin coupling_ac --out build/char/wlr_ota
 
 signoff: all
 	bash scripts/signoff_all.sh

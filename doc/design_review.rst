@@ -141,8 +141,10 @@ Second reading of the plan
        at 0.99 dB to 1.85 dB over f0 from 100 Hz to 10 kHz. All figures come from
        ``python3 benches/studies/coupling/run.py`` (see the well-coupling study). C2 / C1 = q^2 no longer
        gives Q = 1, so the section's constructor must carry the ratio that the study found.
-     - ``tests/test_coupling_study.py`` and the section's ac bench on the extracted layout, steps 2 and 3.
-     - Open (steps 2 and 3)
+     - The project's row ``coupling_peak`` in ``signoff/sos_sky130.toml``: two extracted OTAs in the section's
+       loop with MIM capacitors peak at 1.43 dB to 1.69 dB over the locked corners
+       (``signoff run signoff/sos_sky130.toml``). The section's own ac bench follows in steps 2 and 3.
+     - Met for the OTA
    * - R2-2
      - Alternating and checkerboard data cannot show a write decoder that ignores WA[2] or swaps two address
        bits, and LVS passes a layout that matches a wrong schematic.

@@ -131,6 +131,25 @@ ff_hot_high     -0.013                   at most 0.25   0.852               at l
 Every worst point is at f0 = 10 kHz, the forward bias at an input of 1.1 V and the headroom at 1.3 V. Figures
 from ``make ota-char``.
 
+Peak gain in the section's loop
+-------------------------------
+
+The ``coupling_ac`` bench puts two extracted OTAs in the section's loop with C1 = 5 pF and C2 = 3 pF drawn as the
+kit's MIM capacitors, trims the equal bias to f0 = 1 kHz inside one run, and reports the peak of the magnitude
+response. The project's row ``coupling_peak`` holds it to the specification's peak-gain window of 0.25 dB to
+2.25 dB at every locked corner. The unequal capacitors take back the Q that the OTA's lag adds. That lag comes
+from the pair's well coupling and the pole of the diode nodes, as the well-coupling study explains.
+
+==============  ==========  =========  ===========
+Corner          Peak (dB)   f0 (Hz)    IB (nA)
+==============  ==========  =========  ===========
+tt              1.565       998.4      4.18
+ss_cold_low     1.432       996.9      4.31
+ff_hot_high     1.688       998.6      4.20
+==============  ==========  =========  ===========
+
+Figures from ``make ota-char`` and ``signoff run signoff/sos_sky130.toml``.
+
 Limits of these figures
 -----------------------
 

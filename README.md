@@ -47,7 +47,7 @@ A configuration also fails CI when signoff exits with a non-zero code, when its 
 |---|---|
 | `make all` | every block and view on every kit built so far |
 | `make ota KIT=sky130A` | the wide-linear-range OTA on one kit, in `build/KIT/wlr_ota/` |
-| `make ota-char` | the OTA's transfer and operating-point benches on its extracted netlist at every locked corner |
+| `make ota-char` | the OTA's transfer, operating-point and coupling benches on its extracted netlist at every locked corner |
 | `make signoff` | `make all`, then `signoff run` on every configuration |
 | `make test` | the unit tests, which fail when no test runs |
 | `make clean` | removes `build/` and keeps `.venv` |
