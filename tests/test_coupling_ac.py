@@ -1,27 +1,22 @@
 """Coupling bench of two OTAs against ideal fixtures"""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benchrun import FIGURE, figures, run_bench
+
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "benches" / "ota" / "run.sh"
 DECK = ROOT / "benches" / "ota" / "coupling_ac.sp"
 CASES = Path(__file__).parent / "cases"
 IDEAL = CASES / "coupling_ideal_ota.spice"
 SWAPPED = CASES / "coupling_swapped_ota.spice"
 GARBLED = CASES / "netlist_garbled.spice"
 PROBE = CASES / "coupling_mim_probe.sp"
-FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-SHELL = shutil.which("sh") or "/bin/sh"
-NGSPICE_HANG_GUARD_S = 300
 
 C1 = 5e-12
 C2 = 3e-12
@@ -70,33 +65,8 @@ def variant(folder, **values):
     return path
 
 
-def run_bench(netlist, run_dir, deck=DECK):
-    """Run a deck at tt through run.sh, which adds the kit's models as signoff does."""
-    environment = dict(os.environ, OTA_NETLIST=str(netlist), OTA_RUN_DIR=str(run_dir))
-    print(f"{deck.name} on {netlist.name} in {run_dir}", flush=True)
-    try:
-        return subprocess.run(
-            [SHELL, str(RUN), str(deck), "tt"],
-            capture_output=True, text=True, cwd=ROOT, env=environment, timeout=NGSPICE_HANG_GUARD_S,
-        )
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{deck.name} did not finish within {NGSPICE_HANG_GUARD_S} s")
 
 
-def figures(result, names):
-    """The named figures, failing when the run failed or printed any of them badly."""
-    if result.returncode != 0:
-        pytest.fail(f"run.sh exited with {result.returncode}:\n{result.stdout}\n{result.stderr}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = ({FIGURE})\s*$", result.stdout, flags=re.MULTILINE)
-        if len(found) != 1:
-            pytest.fail(f"the bench printed {len(found)} lines of {name} = <number>, expected one")
-        values[name] = float(found[0])
-        if not math.isfinite(values[name]):
-            pytest.fail(f"the bench printed {name} = {found[0]}")
-    print("  " + ", ".join(f"{name} {value:.6g}" for name, value in values.items()), flush=True)
-    return values
 
 
 def hand_peak_db(q):
@@ -142,7 +112,7 @@ def test_capacitors_are_5_and_3_pf(tmp_path):
     probe = tmp_path / PROBE.name
     probe.write_text(title + "\n" + "\n".join(lines) + "\n" + rest)
 
-    values = figures(run_bench(IDEAL, tmp_path / "run", deck=probe), ["leak1_a", "leak2_a", "c1_pf", "c2_pf"])
+    values = figures(run_bench(probe, IDEAL, tmp_path / "run"), ["leak1_a", "leak2_a", "c1_pf", "c2_pf"])
     assert values["c1_pf"] == pytest.approx(C1 * 1e12, rel=CAPACITANCE_TOLERANCE)
     assert values["c2_pf"] == pytest.approx(C2 * 1e12, rel=CAPACITANCE_TOLERANCE)
     assert values["leak1_a"] < 1e-15
@@ -152,7 +122,7 @@ def test_capacitors_are_5_and_3_pf(tmp_path):
 # Ideal section
 
 def test_ideal_section_matches_hand_values(tmp_path):
-    values = figures(run_bench(IDEAL, tmp_path), TRIMMED_FIGURES)
+    values = figures(run_bench(DECK, IDEAL, tmp_path), TRIMMED_FIGURES)
     check_trimmed(values, C1, C2)
 
 
@@ -162,7 +132,7 @@ def test_input_loads_move_the_peak(tmp_path, c_inp, c_inn):
     # Q = sqrt(7/5) with its peak inside the sweep, the second Q = sqrt(3/8) with the greatest
     # magnitude at the first point.
     c1, c2 = C1 + c_inp, C2 + 2 * c_inn
-    values = figures(run_bench(variant(tmp_path, c_inp=c_inp, c_inn=c_inn), tmp_path), TRIMMED_FIGURES)
+    values = figures(run_bench(DECK, variant(tmp_path, c_inp=c_inp, c_inn=c_inn), tmp_path), TRIMMED_FIGURES)
     check_trimmed(values, c1, c2)
     q = math.sqrt(c2 / c1)
     if q > 1 / math.sqrt(2):
@@ -172,7 +142,7 @@ def test_input_loads_move_the_peak(tmp_path, c_inp, c_inn):
 
 
 def test_swapped_inputs_fail(tmp_path):
-    values = figures(run_bench(SWAPPED, tmp_path), BENCH_FIGURES)
+    values = figures(run_bench(DECK, SWAPPED, tmp_path), BENCH_FIGURES)
     check_failed(values)
     assert values["f0_hz"] == 0
 
@@ -190,7 +160,7 @@ def test_bias_limits(tmp_path, bound, factor, trimmed):
     needed = limit * factor
     gm_per_ampere = 2 * math.pi * F_TARGET * math.sqrt(C1 * C2) / needed
     print(f"needs {needed * 1e9:.5g} nA against a limit of {limit * 1e9:.5g} nA", flush=True)
-    result = run_bench(variant(tmp_path, gm_per_ampere=gm_per_ampere), tmp_path)
+    result = run_bench(DECK, variant(tmp_path, gm_per_ampere=gm_per_ampere), tmp_path)
     values = figures(result, TRIMMED_FIGURES if trimmed else BENCH_FIGURES)
     assert values["iref_na"] == pytest.approx(limit * 1e9, rel=1e-5)
     assert values["f0_hz"] == pytest.approx(F_TARGET / factor, rel=1e-3)
@@ -209,7 +179,7 @@ def test_step_limit(tmp_path, ratio, trimmed):
     target_gm = 2 * math.pi * F_TARGET * math.sqrt(C1 * C2)
     gm_per_ampere = ratio * target_gm / start_bias() ** exponent
     netlist = variant(tmp_path, gm_per_ampere=gm_per_ampere, gm_exponent=exponent)
-    values = figures(run_bench(netlist, tmp_path), TRIMMED_FIGURES if trimmed else BENCH_FIGURES)
+    values = figures(run_bench(DECK, netlist, tmp_path), TRIMMED_FIGURES if trimmed else BENCH_FIGURES)
     assert values["trim_steps"] == max_steps
     if trimmed:
         check_trimmed(values, C1, C2, gm_per_ampere, exponent)
@@ -221,13 +191,13 @@ def test_step_limit(tmp_path, ratio, trimmed):
 # Runs that cannot give a figure
 
 def test_missing_netlist_fails(tmp_path):
-    result = run_bench(tmp_path / "absent.spice", tmp_path)
+    result = run_bench(DECK, tmp_path / "absent.spice", tmp_path)
     assert result.returncode != 0
     assert "is missing" in result.stderr
     assert "peak_db" not in result.stdout
 
 
 def test_garbled_netlist_fails(tmp_path):
-    result = run_bench(GARBLED, tmp_path)
+    result = run_bench(DECK, GARBLED, tmp_path)
     assert result.returncode != 0
     assert "peak_db" not in result.stdout

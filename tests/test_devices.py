@@ -10,6 +10,8 @@ import pytest
 from echolattice.devices import DeviceError, DeviceLibrary
 from echolattice.kit import Kit
 
+from devicecount import counting_library
+
 FINGER_W = 1.0
 LENGTH = 0.15
 FINGERS = (1, 2, 4)
@@ -34,17 +36,7 @@ def built(tmp_path_factory):
     """One library and one Magic run for every device of this file."""
     kit = Kit("sky130A")
     folder = tmp_path_factory.mktemp("devices")
-    library = DeviceLibrary(kit, root=folder)
-
-    # Count Magic runs
-    runs = []
-    run_magic = library._run_magic
-
-    def counted(missing):
-        runs.append(sorted(missing))
-        run_magic(missing)
-
-    library._run_magic = counted
+    library, runs = counting_library(kit, folder)
 
     # Request every device, then build once
     cells = {}

@@ -4,55 +4,28 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from benchrun import FIGURE, figures, run_bench
 
 from echolattice.kit import Kit
 from echolattice.netlist import export
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "benches" / "ota" / "run.sh"
 TRANSFER = ROOT / "benches" / "ota" / "transfer.sp"
 OP = ROOT / "benches" / "ota" / "op.sp"
 CASES = Path(__file__).parent / "cases"
 PROBE = CASES / "ota_transfer_probe.sp"
-FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NGSPICE_HANG_GUARD_S = 300
 TOLERANCE = 0.02
 GM_AGREEMENT = 0.005
 SECTION_C = 3.873e-12
 POINTS = ((1, 100), (2, 1000), (3, 10000))
-SHELL = shutil.which("sh") or "/bin/sh"
 
 
-def run_bench(deck, netlist, run_dir, environment=None):
-    """Run a bench at tt on a fixture through run.sh."""
-    if environment is None:
-        environment = dict(os.environ)
-    environment.update(OTA_NETLIST=str(netlist), OTA_RUN_DIR=str(run_dir))
-    print(f"{deck.name} on {netlist.name}")
-    try:
-        return subprocess.run(
-            [SHELL, str(RUN), str(deck), "tt"],
-            capture_output=True, text=True, cwd=ROOT, env=environment, timeout=NGSPICE_HANG_GUARD_S,
-        )
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{deck.name} did not finish within {NGSPICE_HANG_GUARD_S} s")
 
 
-def figures(result, names):
-    """Return the named figures, failing when the run failed or printed any of them badly."""
-    if result.returncode != 0:
-        pytest.fail(f"run.sh exited with {result.returncode}:\n{result.stdout}\n{result.stderr}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = ({FIGURE})\s*$", result.stdout, flags=re.MULTILINE)
-        if len(found) != 1:
-            pytest.fail(f"the bench printed {len(found)} lines of {name} = <number>, expected one")
-        values[name] = float(found[0])
-    return values
 
 
 def no_figures(result):

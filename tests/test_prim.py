@@ -6,8 +6,9 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from echolattice.devices import DeviceLibrary
 from echolattice.kit import Kit
+
+from devicecount import counting_library
 from echolattice.prim.draw import Canvas, new_layout
 from echolattice.prim.guard import guard_ring
 from echolattice.prim.pair import diff_pair, mirror
@@ -23,17 +24,7 @@ OFF_RAIL = {"pmos": "VDD", "nmos": "VSS"}
 def built(tmp_path_factory):
     """One library and one Magic run for the unit devices of this file."""
     kit = Kit("sky130A")
-    library = DeviceLibrary(kit, root=tmp_path_factory.mktemp("prim-devices"))
-
-    # Count Magic runs
-    runs = []
-    run_magic = library._run_magic
-
-    def counted(missing):
-        runs.append(sorted(missing))
-        run_magic(missing)
-
-    library._run_magic = counted
+    library, runs = counting_library(kit, tmp_path_factory.mktemp("prim-devices"))
 
     # Request both unit devices, then build once
     for kind in OFF_RAIL:

@@ -67,11 +67,9 @@ def assemble(kit, layout, canvas, rows, rings=(), ports=()):
     tap = kit.rule("tap_width")
     well = kit.rule("nwell_enclose_ntap")
 
-    # Collect pins and ring sides per channel
-    lower = [[] for _ in range(count + 1)]
-    upper = [[] for _ in range(count + 1)]
+    # Collect ring sides per channel
     sides = [[] for _ in range(count + 1)]
-    for index, row in enumerate(rows):
+    for row in rows:
         row.y = 0.0
     for ring in rings:
         sides[ring.last_row + 1].append((ring, "top"))
