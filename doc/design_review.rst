@@ -35,10 +35,10 @@ Findings
    * - DR2
      - blocker
      - Ib / gm near 0.6 V with 130 um2 mirrors gives 20 mV of offset at 3 sigma on sky130A.
-     - Every mirror device of the OTA is 320 um2 and the pair 320 um2 per side. Only OTA1 reaches VOUT at DC.
+     - The diodes, the output mirrors and the PMOS mirror have 320 um2 of gate per device, and the pair 320 um2
+       per side. Only OTA1 reaches VOUT at DC.
      - The ``ota_transfer`` bench reports Ib / gm per corner (see the OTA datasheet). The offset row and
-       ``make mc-long`` come with the section, step 2. A 60-sample follower run during sizing gave a sigma
-       of 4.11 mV at tt, which is a sizing figure and not the row.
+       ``make mc-long`` come with the section, step 2.
      - Open (step 2)
    * - DR3
      - major

@@ -39,10 +39,10 @@ eight times, and XPT2 on the same gate line cascodes it. Every cascode in the OT
 upper device has 32 times the W/L of the lower one, so the lower device keeps 50 mV to 100 mV across it in weak
 inversion without a separate bias branch. This matters at the slow corner, where the tail has little room.
 
-Every mirror device has 320 um2 of gate, and so does each side of the pair, for the offset budget. The output
-mirror gain M is 1 (XNO1 and XND1 have the same number of units), not the 4 of the first plan. The
-well-coupling study shows that M = 4 lets the pair's well capacitance and the pole of the diode nodes lift
-the section's peak gain to 13.8 dB.
+The diodes, the output mirrors and the PMOS mirror have 320 um2 of gate per device, and so does each side of
+the pair, for the offset budget. The output mirror gain M is 1 (XNO1 and XND1 have the same number of units),
+not the 4 of the first plan. The well-coupling study shows that M = 4 lets the pair's well capacitance and the
+pole of the diode nodes lift the section's peak gain to 13.8 dB.
 
 ========  ========  ========  ========  ====  ====  ===================================
 Instance  Type      W (um)    L (um)    nf    mult  Role

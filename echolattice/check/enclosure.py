@@ -1,47 +1,4 @@
-"""Guard ring enclosure check
-
-The check reads a GDS file, not the Python objects that drew it, so a patched
-layout is judged as drawn. It flattens one cell, merges the tap layer and
-judges every guard ring it finds by three rules.
-
-Rings. A text on the kit's text layer that reads
-guard:<name>:<psub|nwell> names the merged tap polygon that holds its point,
-edges included. When no tap holds the point, the label takes the tap polygon
-within two tap widths whose lower-left corner lies nearest to it. A tap polygon
-with exactly one hole and no label is judged too, under the name
-unlabelled@(x, y). Tap polygons without a hole and without a label are ordinary
-taps and are not judged. The kind in the label is reported, and the check does
-not look at implant or well.
-
-Open rings. A labelled ring whose tap polygon has no hole is open. The fault
-gives the stretches where the area inside the tap's bounding box reaches the
-edge of that box, which is where the ring is broken. A label with no tap within
-reach is open too. A tap polygon with more than one hole is a fault, because a
-ring has exactly one, so two rings must not touch.
-
-Devices. A device is a merged diffusion polygon that poly overlaps with
-non-zero area. A device belongs to a ring when it overlaps or touches the
-ring's outer boundary, filled. It passes only when it lies wholly within the
-ring's hole. Edges shared with the hole count as inside, because spacing to the
-tap is left to DRC. A device that belongs to no ring is counted in the summary
-as outside all rings. With --all-guarded it is a fault. Devices are judged
-only against closed rings, because an open ring has no hole to hold them.
-
-Contact gap. The outer boundary and the hole of a closed ring must both be
-rectangles, and the centre line runs midway between them on each side. Each
-part of a licon shape that lies over the ring's tap is projected onto every side
-whose tap strip it overlaps, clamped to that side's length. The longest stretch
-of the closed centre line with no projection on it is the ring's contact gap,
-including a stretch across the corner where the walk starts. The ring fails
-when the gap exceeds the kit's tap_distance, and a ring with no contact at all
-fails whatever its length. A ring that is not rectangular fails, because its
-gap cannot be judged. Lengths are compared in half database units, so the
-comparison is exact.
-
-Exit status 0 means every ring passed, 1 means at least one fault, and 2 means
-that nothing could be judged. A missing, unreadable or garbled GDS, an unknown
-kit or cell, a layout with no guard ring and a crash of the check exit with 2.
-"""
+"""Guard ring enclosure check"""
 
 import argparse
 import re
