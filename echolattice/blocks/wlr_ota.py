@@ -1,10 +1,10 @@
 """Wide-linear-range OTA layout"""
 
 import math
-import re
 from pathlib import Path
 
 from echolattice.devices import DeviceLibrary
+from echolattice.netlist import sizes as read_sizes
 from echolattice.prim.draw import Canvas, new_layout
 from echolattice.prim.floor import RingSpec, assemble
 from echolattice.prim.pair import diff_pair
@@ -21,27 +21,6 @@ NMOS_MIRRORS = ("XND1", "XNO1", "XND2", "XNO2")
 NMOS_UPPER = ("XBU1", "XBU2", "XNC1", "XNC2")
 PAIR = ("XMA", "XMB")
 PMOS_ROWS = ("XPB1", "XPB2", "XPT1", "XPT2", "XPM1", "XPC1", "XPM2", "XPC2")
-DEVICE_LINE = re.compile(r"^(X\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(sky130_fd_pr__[pn]fet_01v8)\s+(.*)$", re.IGNORECASE)
-
-
-def read_sizes(netlist):
-    """Instances of the block's subcircuit with model, nets and sizes."""
-    try:
-        from echolattice.netlist import sizes
-    except ImportError:
-        sizes = None
-    if sizes is not None:
-        return sizes(netlist)
-    found = {}
-    for line in Path(netlist).read_text().splitlines():
-        match = DEVICE_LINE.match(line.strip())
-        if not match:
-            continue
-        name, d, g, s, b, model, rest = match.groups()
-        params = {k.lower(): float(v) for k, v in re.findall(r"(\w+)=([\d.eE+-]+)", rest)}
-        found[name.upper()] = {"model": model, "nets": (d, g, s, b), "w": params["w"], "l": params["l"],
-                               "nf": int(params.get("nf", 1)), "mult": int(params.get("mult", params.get("m", 1)))}
-    return found
 
 
 def _kind(model):
@@ -61,8 +40,8 @@ def _rows_for(kit, library, sizes, names, rails, limit):
     first = max(1, math.ceil(total / limit))
 
     # Add rows until the widest one fits
+    widths = {n: devices[n].width + GAP for n in names}
     for rows in range(first, sum(counts.values()) + 1):
-        widths = {n: devices[n].width + GAP for n in names}
         built = [_one_row(kit, devices, sizes, share, rails) for share in split_counts(counts, rows, widths)]
         if max(row.width for row in built) <= limit:
             return built
