@@ -51,7 +51,7 @@ N 980 250 950 250 {lab=D1}
 N 1020 250 1050 250 {lab=VSS}
 N 1020 70 1020 50 {lab=OUT}
 N 1020 130 1020 150 {lab=NO1}
-N 980 100 950 100 {lab=D1}
+N 980 100 950 100 {lab=VCN}
 N 1020 100 1050 100 {lab=VSS}
 N 1270 220 1270 200 {lab=NO2}
 N 1270 280 1270 300 {lab=VSS}
@@ -59,7 +59,7 @@ N 1230 250 1200 250 {lab=D2}
 N 1270 250 1300 250 {lab=VSS}
 N 1270 70 1270 50 {lab=PG}
 N 1270 130 1270 150 {lab=NO2}
-N 1230 100 1200 100 {lab=D2}
+N 1230 100 1200 100 {lab=VCN}
 N 1270 100 1300 100 {lab=VSS}
 N 1270 -370 1270 -350 {lab=PM1}
 N 1270 -430 1270 -450 {lab=VDD}
@@ -77,6 +77,18 @@ N 1020 -220 1020 -200 {lab=OUT}
 N 1020 -280 1020 -300 {lab=PM2}
 N 980 -250 950 -250 {lab=PG}
 N 1020 -250 1050 -250 {lab=VDD}
+N 1520 -430 1520 -450 {lab=VDD}
+N 1520 -370 1520 -350 {lab=NR}
+N 1480 -400 1450 -400 {lab=IB}
+N 1520 -400 1550 -400 {lab=VDD}
+N 1520 -280 1520 -300 {lab=NR}
+N 1520 -220 1520 -200 {lab=VCN}
+N 1480 -250 1450 -250 {lab=IB}
+N 1520 -250 1550 -250 {lab=VDD}
+N 1520 70 1520 50 {lab=VCN}
+N 1520 130 1520 150 {lab=VSS}
+N 1480 100 1450 100 {lab=VCN}
+N 1520 100 1550 100 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=XPB1 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=XPB2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -400 0 0 {name=XPT1 W=4 L=8 nf=1 mult=8 model=pfet_01v8 spiceprefix=""}
@@ -88,13 +100,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 750 100 0 0 {name=XND2 W=4 L=8 nf=1 mult=10 model
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=XBU1 W=8 L=4 nf=1 mult=5 model=nfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=XBU2 W=8 L=4 nf=1 mult=5 model=nfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=XNO1 W=4 L=8 nf=1 mult=10 model=nfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=XNC1 W=8 L=0.5 nf=1 mult=10 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=XNC1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 250 0 0 {name=XNO2 W=4 L=8 nf=1 mult=10 model=nfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 100 0 0 {name=XNC2 W=8 L=0.5 nf=1 mult=10 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 100 0 0 {name=XNC2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -400 0 0 {name=XPM1 W=4 L=8 nf=1 mult=10 model=pfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 -250 0 0 {name=XPC1 W=8 L=0.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -250 0 0 {name=XPC1 W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=XPM2 W=4 L=8 nf=1 mult=10 model=pfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=XPC2 W=8 L=0.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=XPC2 W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=XPR1 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -250 0 0 {name=XPR2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=XNB W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {lab_pin.sym} 20 -350 0 1 {name=l1 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 -450 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -50 -400 0 0 {name=l3 sig_type=std_logic lab=IB}
@@ -141,7 +156,7 @@ C {lab_pin.sym} 950 250 0 0 {name=l43 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1050 250 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 50 0 1 {name=l45 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 150 0 1 {name=l46 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 950 100 0 0 {name=l47 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 950 100 0 0 {name=l47 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1050 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1270 200 0 1 {name=l49 sig_type=std_logic lab=NO2}
 C {lab_pin.sym} 1270 300 0 1 {name=l50 sig_type=std_logic lab=VSS}
@@ -149,7 +164,7 @@ C {lab_pin.sym} 1200 250 0 0 {name=l51 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1300 250 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1270 50 0 1 {name=l53 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1270 150 0 1 {name=l54 sig_type=std_logic lab=NO2}
-C {lab_pin.sym} 1200 100 0 0 {name=l55 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1200 100 0 0 {name=l55 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1300 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1270 -350 0 1 {name=l57 sig_type=std_logic lab=PM1}
 C {lab_pin.sym} 1270 -450 0 1 {name=l58 sig_type=std_logic lab=VDD}
@@ -173,3 +188,15 @@ C {iopin.sym} -250 -320 0 0 {name=p3 lab=INP}
 C {iopin.sym} -250 -280 0 0 {name=p4 lab=INN}
 C {iopin.sym} -250 -240 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -250 -200 0 0 {name=p6 lab=IB}
+C {lab_pin.sym} 1520 -450 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -350 0 1 {name=l102 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 1450 -400 0 0 {name=l103 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1550 -400 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -300 0 1 {name=l105 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 1520 -200 0 1 {name=l106 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1450 -250 0 0 {name=l107 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1550 -250 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 50 0 1 {name=l109 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1520 150 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1450 100 0 0 {name=l111 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1550 100 0 1 {name=l112 sig_type=std_logic lab=VSS}

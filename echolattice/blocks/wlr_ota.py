@@ -18,9 +18,9 @@ ROW_WIDTH_OVER_PAIR = 1.1
 
 # Instance groups, bottom row first
 NMOS_MIRRORS = ("XND1", "XNO1", "XND2", "XNO2")
-NMOS_UPPER = ("XBU1", "XBU2", "XNC1", "XNC2")
+NMOS_UPPER = ("XBU1", "XBU2", "XNC1", "XNC2", "XNB")
 PAIR = ("XMA", "XMB")
-PMOS_ROWS = ("XPB1", "XPB2", "XPT1", "XPT2", "XPM1", "XPC1", "XPM2", "XPC2")
+PMOS_ROWS = ("XPB1", "XPB2", "XPR1", "XPR2", "XPT1", "XPT2", "XPM1", "XPC1", "XPM2", "XPC2")
 
 
 def _kind(model):

@@ -92,7 +92,9 @@ class DeviceLibrary:
         w = self.kit.snap(w)
         l = self.kit.snap(l)
         finger_w = self.kit.snap(w / nf)
-        params = {"model": model, "w": finger_w, "l": l, "nf": nf, "guard": guard}
+        # Draw gate contacts at the bottom only, because rows join only those and a lone top pad
+        # on a short gate is below the metal1 minimum area.
+        params = {"model": model, "w": finger_w, "l": l, "nf": nf, "guard": guard, "topc": 0}
         key = hashlib.sha1(json.dumps(params, sort_keys=True).encode()).hexdigest()[:10]
         short = "pfet" if kind == "pmos" else "nfet"
         cell = f"{short}_w{_tag(w)}_l{_tag(l)}_nf{nf}_{key}"
@@ -132,7 +134,7 @@ class DeviceLibrary:
         lines = []
         for cell, (kind, params) in missing.items():
             proc = f"sky130::{params['model']}"
-            values = f"w {params['w']} l {params['l']} nf {params['nf']} guard {params['guard']}"
+            values = f"w {params['w']} l {params['l']} nf {params['nf']} guard {params['guard']} topc {params['topc']}"
             lines += [
                 f"# Draw {cell}",
                 f"set p [dict merge [{proc}_defaults] {{{values}}}]",

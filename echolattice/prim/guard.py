@@ -20,7 +20,10 @@ def _contacts(canvas, size, space, start, stop, fixed, horizontal, layer):
     if count < 1:
         return
     used = size + (count - 1) * pitch
-    first = start + (stop - start - used) / 2 + size / 2
+
+    # Snap the first centre to the database grid, so that every contact keeps its size and space
+    grid = canvas.layout.dbu
+    first = round((start + (stop - start - used) / 2 + size / 2) / grid) * grid
     for i in range(count):
         along = first + i * pitch
         x, y = (along, fixed) if horizontal else (fixed, along)
