@@ -7,15 +7,22 @@ INSTALLED = $(VENV)/.installed
 
 # Blocks built by make all
 OTA_KITS = sky130A
+SOS_KITS = sky130A
 
-.PHONY: all ota ota-char test signoff clean venv
+.PHONY: all ota sos ota-char test signoff clean venv
 
-all: $(addprefix ota-,$(OTA_KITS))
+all: $(addprefix ota-,$(OTA_KITS)) $(addprefix sos-,$(SOS_KITS))
 
 ota: ota-$(KIT)
 
 ota-%: venv
 	$(PYTHON) -m echolattice build ota --kit $*
+
+# Export the section netlist; its layout is not drawn yet
+sos: sos-$(KIT)
+
+sos-%: venv
+	$(PYTHON) -m echolattice build sos --kit $*
 
 # Create the virtual environment
 # Keep the system site packages so that the installed klayout and numpy stay in use.

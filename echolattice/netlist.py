@@ -51,10 +51,13 @@ def export(kit, block, outdir, schematic_dir=SCHEMATIC_DIR):
     Path(os.path.expanduser("~/.xschem")).mkdir(parents=True, exist_ok=True)
     if netlist.exists():
         netlist.unlink()
+
+    # Add the schematic folder to the library path so that project symbols resolve
+    library = Path(schematic_dir).resolve()
     command = [
         "xschem", "-n", "-s", "-q", "-x",
         "--rcfile", kit.path("xschemrc"),
-        "--tcl", "set undo_type memory; set top_is_subckt 1",
+        "--tcl", f"set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH {{:{library}}}",
         "-o", str(outdir.resolve()), "-N", netlist.name, str(schematic.resolve()),
     ]
     print(f"netlist: xschem on {schematic.name} -> {netlist}", flush=True)

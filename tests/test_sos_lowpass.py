@@ -1,0 +1,217 @@
+"""Second-order section mapping, netlist and symbol"""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from echolattice import Kit, blocks
+from echolattice import netlist as netlist_module
+from echolattice.blocks.sos_lowpass import SectionError, section_table
+from echolattice.netlist import NetlistError, symbol_pins
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+SCHEMATIC = ROOT / "xschem" / "sos_lowpass.sch"
+SYMBOL = ROOT / "xschem" / "sos_lowpass.sym"
+PORTS = ["VDD", "VSS", "VIN", "VOUT", "IB1", "IB2"]
+IOPIN = re.compile(r"^C\s+\{iopin\.sym\}.*\blab=(\S+?)[\s}]")
+
+# Kit figures of the sky130A section table
+LAG = 1.324
+C1_UNITS = 20
+TOLERANCE = 0.03
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit("sky130A")
+
+
+def drawn(units):
+    return LAG * math.sqrt(units / C1_UNITS)
+
+
+def cap_line(text, name):
+    lines = [line for line in text.splitlines() if line.startswith(f"X{name} ")]
+    assert len(lines) == 1, text
+    return lines[0]
+
+
+def fake_export(case):
+    def export(kit, block, outdir, schematic_dir=None):
+        Path(outdir).mkdir(parents=True, exist_ok=True)
+        path = Path(outdir) / f"{block}.spice"
+        shutil.copy(CASES / case, path)
+        return path
+    return export
+
+
+def test_default_q_maps_to_eleven_units(kit):
+    section = blocks.sos_lowpass(kit)
+    print(section)
+    assert (section.kit, section.cap, section.q) == ("sky130A", "mim", 1.0)
+    assert (section.c1_units, section.c2_units) == (20, 11)
+    assert section.unit_pf == pytest.approx(0.25)
+    assert section.c1_pf == pytest.approx(5.0) and section.c2_pf == pytest.approx(2.75)
+    assert section.q_drawn == pytest.approx(drawn(11))
+    with pytest.raises(AttributeError):
+        section.c2_units = 12
+
+
+def test_kit_name_is_accepted():
+    assert blocks.sos_lowpass("sky130A", q=1.5).c2_units == 26
+
+
+@pytest.mark.parametrize("units", [4, 40])
+def test_drawn_ends_pass(kit, units):
+    print(f"q {drawn(units):.5f} drawn with {units} units")
+    section = blocks.sos_lowpass(kit, q=drawn(units))
+    assert section.c2_units == units
+    assert section.q_drawn == pytest.approx(drawn(units))
+
+
+def test_reachable_ends(kit):
+    # Check the lower end, set by the tolerance around 4 units, and the upper end, set by rounding 40.5 units
+    low = drawn(4) / (1 + TOLERANCE)
+    high = LAG * math.sqrt(40.5 / C1_UNITS)
+    print(f"reachable q {low:.5f} to {high:.5f}")
+    assert blocks.sos_lowpass(kit, q=low + 1e-4).c2_units == 4
+    assert blocks.sos_lowpass(kit, q=high - 1e-4).c2_units == 40
+    with pytest.raises(SectionError, match=r"below the least drawn q 0\.5921 \(4 C2 units\).*0\.5749 to 1\.884"):
+        blocks.sos_lowpass(kit, q=low - 1e-4)
+    with pytest.raises(SectionError, match=r"needs 40\.5\d* C2 units, outside 4 to 40.*0\.5749 to 1\.884"):
+        blocks.sos_lowpass(kit, q=high + 1e-4)
+
+
+@pytest.mark.parametrize("q", [0.62, 0.635])
+def test_q_between_unit_counts_fails(kit, q):
+    # Check both sides of the gap: 0.62 rounds to 4 units (q 0.5921, 4.5 % off), 0.635 to 5 units (q 0.662, 4.3 % off)
+    print(f"q {q} between 4 and 5 units")
+    assert min(abs(drawn(4) - q), abs(drawn(5) - q)) / q > TOLERANCE
+    with pytest.raises(SectionError, match=r"between drawn q 0\.5921 \(4 C2 units\) and 0\.662 \(5 C2 units\)"):
+        blocks.sos_lowpass(kit, q=q)
+
+
+def test_other_cap_fails(kit):
+    with pytest.raises(SectionError, match=r"cap 'poly' is not available.*reachable q on sky130A: 0\.5749 to 1\.884"):
+        blocks.sos_lowpass(kit, cap="poly")
+
+
+def test_uncharacterised_kit_fails():
+    with pytest.raises(SectionError, match="kit ihp-sg13g2 has no \\[section\\] table: the section is not characterised on ihp-sg13g2"):
+        blocks.sos_lowpass(Kit("ihp-sg13g2"))
+
+
+@pytest.mark.parametrize("q", [0, -1, float("nan"), float("inf"), "1", True, None])
+def test_bad_q_fails(kit, q):
+    print(f"q {q!r}")
+    with pytest.raises(SectionError, match="not a finite positive number.*reachable q on sky130A"):
+        blocks.sos_lowpass(kit, q=q)
+
+
+def test_huge_q_fails(kit):
+    with pytest.raises(SectionError, match="needs inf C2 units"):
+        blocks.sos_lowpass(kit, q=1e300)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("lag_factor", None, "has no lag_factor"),
+    ("c1_units", 20.0, "c1_units = 20.0 is not a whole number"),
+    ("unit_pf", "0.25", "unit_pf = '0.25' is not a number"),
+    ("q_tolerance", float("nan"), "q_tolerance = nan is not a number"),
+    ("lag_factor", 0.0, "lag_factor = 0.0 must be positive"),
+    ("q_tolerance", -0.01, "q_tolerance = -0.01 must not be negative"),
+    ("c2_units_min", 41, "c2_units_min 41 exceeds c2_units_max 40"),
+])
+def test_garbled_table_fails(key, value, message):
+    print(f"[section] {key} = {value!r}")
+    kit = Kit("sky130A")
+    if value is None:
+        del kit.data["section"][key]
+    else:
+        kit.data["section"][key] = value
+    with pytest.raises(SectionError, match=re.escape(message)):
+        blocks.sos_lowpass(kit)
+
+
+def test_table_reads_kit_file(kit):
+    table = section_table(kit)
+    assert (table.unit_side_um, table.c2_units_min, table.c2_units_max) == (11.03, 4, 40)
+    assert (table.lag_factor, table.q_tolerance) == (LAG, TOLERANCE)
+
+
+def test_symbol_pins_match_schematic_ports():
+    ports = [match.group(1) for line in SCHEMATIC.read_text().splitlines() if (match := IOPIN.match(line))]
+    print(f"schematic ports {ports}")
+    assert ports == PORTS
+    assert symbol_pins(SYMBOL) == PORTS
+
+
+@pytest.mark.parametrize("q, units", [(1.0, 11), (1.5, 26)])
+def test_write_netlist_sets_c2(kit, tmp_path, q, units):
+    print(f"q {q}: exporting the section with xschem")
+    path = blocks.sos_lowpass(kit, q=q).write_netlist(tmp_path)
+    text = path.read_text()
+    assert re.search(r"^\.subckt sos_lowpass VDD VSS VIN VOUT IB1 IB2\s*$", text, re.M)
+    assert re.search(r"^\.subckt wlr_ota VDD VSS INP INN OUT IB\s*$", text, re.M)
+    assert "x1 VDD VSS VIN VOUT V1 IB1 wlr_ota" in text
+    assert "x2 VDD VSS V1 VOUT VOUT IB2 wlr_ota" in text
+    assert cap_line(text, "C1") == "XC1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=20 m=20"
+    assert cap_line(text, "C2") == f"XC2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF={units} m={units}"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sos_netlist_c2_no_m.spice", "capacitor C2 carries no m"),
+    ("sos_netlist_c2_mf_differs.spice", "capacitor C2 has MF=11 but m=12"),
+    ("sos_netlist_c1_10.spice", "C1 has 10 units in the schematic, the kit's section table says 20"),
+    ("sos_netlist_c2_side.spice", "capacitor C2 has W=10, the kit's unit side is 11.03"),
+])
+def test_write_netlist_rejects_garbled_capacitors(kit, tmp_path, monkeypatch, case, message):
+    print(f"writing over {case}, which must fail")
+    monkeypatch.setattr(netlist_module, "export", fake_export(case))
+    with pytest.raises(NetlistError, match=re.escape(message)):
+        blocks.sos_lowpass(kit, q=1.5).write_netlist(tmp_path)
+
+
+def test_write_netlist_checks_change_landed(kit, tmp_path, monkeypatch):
+    print("dropping the C2 write, which must fail")
+    monkeypatch.setattr(netlist_module, "export", fake_export("sos_netlist_small.spice"))
+    monkeypatch.setattr(Path, "write_text", lambda self, text, *args, **kwargs: len(text))
+    with pytest.raises(NetlistError, match="C2 reads 11 units after writing 26"):
+        blocks.sos_lowpass(kit, q=1.5).write_netlist(tmp_path)
+
+
+def run(*arguments):
+    print("python -m echolattice " + " ".join(arguments), flush=True)
+    return subprocess.run([sys.executable, "-m", "echolattice", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_build_sos_writes_netlists(tmp_path):
+    result = run("build", "sos", "--kit", "sky130A", "--root", str(tmp_path))
+    assert result.returncode == 0, result.stdout + result.stderr
+    folder = tmp_path / "sky130A" / "sos_lowpass"
+    text = (folder / "sos_lowpass.spice").read_text()
+    assert ".subckt sos_lowpass VDD VSS VIN VOUT IB1 IB2" in text
+    assert ".subckt wlr_ota VDD VSS INP INN OUT IB" in text
+    assert cap_line(text, "C2").endswith("MF=11 m=11")
+    assert (tmp_path / "sky130A" / "wlr_ota" / "wlr_ota.spice").is_file()
+    assert not list(tmp_path.rglob("*.gds"))
+    assert "layout is not drawn yet" in result.stdout
+
+
+def test_build_sos_on_uncharacterised_kit_fails(tmp_path):
+    result = run("build", "sos", "--kit", "ihp-sg13g2", "--root", str(tmp_path))
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    assert result.stderr.strip().splitlines() == [
+        "echolattice: kit ihp-sg13g2 has no [section] table: the section is not characterised on ihp-sg13g2, "
+        "so no q is reachable"
+    ]
+    assert not list(tmp_path.rglob("*.spice"))
