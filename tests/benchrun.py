@@ -19,7 +19,7 @@ NGSPICE_HANG_GUARD_S = 300
 def run_bench(deck, netlist, run_dir, environment=None):
     """Run a deck at tt through run.sh, which adds the kit's models as signoff does."""
     environment = dict(os.environ) if environment is None else environment
-    environment.update(OTA_NETLIST=str(netlist), OTA_RUN_DIR=str(run_dir))
+    environment.update(BENCH_NETLIST=str(netlist), BENCH_RUN_DIR=str(run_dir))
     print(f"{Path(deck).name} on {Path(netlist).name} in {run_dir}", flush=True)
     try:
         return subprocess.run(

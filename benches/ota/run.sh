@@ -1,5 +1,5 @@
 #!/bin/sh
-# Run one OTA bench at one corner
+# Run one bench at one corner
 
 set -eu
 
@@ -11,8 +11,15 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 deck=$(cd "$(dirname "$1")" && pwd)/$(basename "$1")
 corner=$2
 name=$(basename "$deck" .sp)
-netlist=${OTA_NETLIST:-$root/build/sky130A/wlr_ota/wlr_ota.spice}
-run_dir=${OTA_RUN_DIR:-$root/build/benches/ota}/${name}_$corner
+
+# Take the section's netlist for the section's benches and the OTA's for any other
+# Set BENCH_NETLIST and BENCH_RUN_DIR to override them. OTA_NETLIST and OTA_RUN_DIR keep working for the OTA's commands.
+case $(basename "$(dirname "$deck")") in
+    sos) block=sos_lowpass; group=sos ;;
+    *) block=wlr_ota; group=ota ;;
+esac
+netlist=${BENCH_NETLIST:-${OTA_NETLIST:-$root/build/sky130A/$block/$block.spice}}
+run_dir=${BENCH_RUN_DIR:-${OTA_RUN_DIR:-$root/build/benches/$group}}/${name}_$corner
 post=$(dirname "$deck")/${name}_post.py
 
 # Map the corner to its supply and temperature
