@@ -35,9 +35,17 @@ Circuit and sizes
 -----------------
 
 The IB pin is the gate and drain of a composite PMOS diode (XPB1 under XPB2). The tail source XPT1 mirrors it
-eight times, and XPT2 on the same gate line cascodes it. Every cascode in the OTA is such a self-cascode: the
-upper device has 32 times the W/L of the lower one, so the lower device keeps 50 mV to 100 mV across it in weak
-inversion without a separate bias branch. This matters at the slow corner, where the tail has little room.
+eight times, and XPT2 on the same gate line cascodes it as a self-cascode: the upper device has 32 times the
+W/L of the lower one, so the lower device keeps 50 mV to 100 mV across it in weak inversion.
+
+The output stage is drawn for supply rejection. In the section, each OTA output drives a node whose impedance
+near f0 is about 1 / (2 pi f0 C), so femtofarads from VDD into OUT, or into the PMOS mirror's diode node PG,
+decide the section's rejection at 1 kHz. Every device with its drain on OUT or on PG is therefore a single
+narrow device. The NMOS cascodes XNC1 and XNC2 take their gate from VCN, which a long narrow diode (XNB)
+develops from a copy of the reference (XPR1 under XPR2). VCN sits about 0.1 V to 0.17 V above what the lower
+devices XNO1 and XNO2 need, so they stay saturated and the stack on PG has a high output resistance. The PMOS
+cascodes XPC1 and XPC2 stay self-cascodes, and their short length gives the lower devices 0.14 V to 0.21 V in
+weak inversion. The supply-rejection study gives the admittance from VDD into OUT of both designs.
 
 The diodes, the output mirrors and the PMOS mirror have 320 um2 of gate per device, and so does each side of
 the pair, for the offset budget. The output mirror gain M is 1 (XNO1 and XND1 have the same number of units),
@@ -49,15 +57,18 @@ Instance  Type      W (um)    L (um)    nf    mult  Role
 ========  ========  ========  ========  ====  ====  ===================================
 XPB1      pfet      4         8         1     1     reference diode, lower
 XPB2      pfet      8         0.5       1     1     reference diode, upper
+XPR1      pfet      4         8         1     1     reference copy for the cascode bias
+XPR2      pfet      8         0.5       1     1     reference copy, upper
+XNB       nfet      0.5       20        1     1     cascode bias diode, VCN
 XPT1      pfet      4         8         1     8     tail source
 XPT2      pfet      8         0.5       1     8     tail cascode
 XMA, XMB  pfet      16        2         2     10    input pair, split wells
 XND1/2    nfet      4         8         1     10    degeneration diodes
 XBU1/2    nfet      8         4         1     5     bump transistors
 XNO1/2    nfet      4         8         1     10    output mirrors
-XNC1/2    nfet      8         0.5       1     10    output cascodes
+XNC1/2    nfet      4         1         1     1     output cascodes, gate on VCN
 XPM1/2    pfet      4         8         1     10    PMOS output mirror
-XPC1/2    pfet      8         0.5       1     10    PMOS output cascodes
+XPC1/2    pfet      2         0.25      1     1     PMOS output cascodes
 ========  ========  ========  ========  ====  ====  ===================================
 
 W is the total over the fingers of one unit, and mult is the number of units.
@@ -75,8 +86,8 @@ right edge, where every port is labelled on metal2.
 =====================  ===================  ==============================================
 Figure                 Value                Run
 =====================  ===================  ==============================================
-Size                   168.2 um x 148.5 um  ``make ota KIT=sky130A``
-Area                   24977 um2            ``signoff run signoff/sos_sky130.toml``
+Size                   169.0 um x 145.7 um  ``make ota KIT=sky130A``
+Area                   24614 um2            ``signoff run signoff/sos_sky130.toml``
 DRC, LVS, extraction   clean                ``signoff run signoff/sos_sky130.toml``
 Guard rings            2 closed rings       ``python3 -m echolattice.check.enclosure --all-guarded``
 =====================  ===================  ==============================================
@@ -88,27 +99,28 @@ The ``ota_transfer`` bench trims the reference until gm equals 2 pi f0 x 3.873 p
 section's C1 = 5 pF and C2 = 3 pF, at f0 = 100 Hz, 1 kHz and 10 kHz. It holds OUT at 1.2 V and steps INP by 5 mV
 each way around INN = 1.2 V. The tail is eight times the reference, and Ib / gm is that tail over the OTA's gm,
 so it includes the real gain of the output mirror. All figures come from ``make ota-char`` (``signoff sim
-signoff/sos_sky130.toml ota_transfer op_margin``) on the extracted netlist.
+signoff/sos_sky130.toml ota_transfer op_margin coupling_ac``) on the extracted netlist.
 
 ==============  ===========  =====================  =====================  =====================
 Corner          f0           gm (nS)                Tail (nA)              Ib / gm (V)
 ==============  ===========  =====================  =====================  =====================
-tt              100 Hz       2.434                  2.234                  0.918
-tt              1 kHz        24.33                  23.08                  0.949
-tt              10 kHz       243.3                  251.0                  1.032
-ss_cold_low     100 Hz       2.434                  2.060                  0.846
-ss_cold_low     1 kHz        24.33                  21.50                  0.883
-ss_cold_low     10 kHz       243.3                  234.8                  0.965
-ff_hot_high     100 Hz       2.433                  2.510                  1.032
-ff_hot_high     1 kHz        24.33                  25.84                  1.062
-ff_hot_high     10 kHz       243.3                  277.2                  1.139
+tt              100 Hz       2.434                  2.163                  0.889
+tt              1 kHz        24.34                  22.13                  0.909
+tt              10 kHz       243.3                  238.5                  0.980
+ss_cold_low     100 Hz       2.434                  1.962                  0.806
+ss_cold_low     1 kHz        24.33                  20.23                  0.831
+ss_cold_low     10 kHz       243.3                  219.3                  0.901
+ff_hot_high     100 Hz       2.434                  2.466                  1.014
+ff_hot_high     1 kHz        24.34                  25.17                  1.034
+ff_hot_high     10 kHz       243.3                  267.7                  1.100
 ==============  ===========  =====================  =====================  =====================
 
 On the schematic at tt and 1 kHz, the probe deck ``tests/cases/ota_transfer_probe.sp`` reads a core gm of
-26.93 nS from the diode currents and an output mirror gain of 0.904, so the core's own tail over gm is 0.857 V.
-The first plan expected 0.53 V to 0.62 V for the core before the bump transistors. The bump transistors take
-part of the tail, and the mirror gain below 1 comes from the low drain voltage of the self-cascodes' lower
-devices.
+25.84 nS from the diode currents and an output mirror gain of 0.942, so the core's own tail over gm is 0.856 V
+(``OTA_RUN_DIR=/tmp/probe sh benches/ota/run.sh tests/cases/ota_transfer_probe.sp tt``). The first plan
+expected 0.53 V to 0.62 V for the core before the bump transistors. The bump transistors take part of the
+tail, and the mirror gain below 1 comes from the drain voltage of the output mirrors' lower devices, about
+0.1 V at this bias.
 
 Operating-point margins
 -----------------------
@@ -123,9 +135,9 @@ the pair's source. The bounds are the project's rows ``source_well_bias`` and ``
 ==============  =======================  =============  ==================  =============
 Corner          Forward bias, max (V)    Bound          Headroom, min (V)   Bound
 ==============  =======================  =============  ==================  =============
-tt              0.106                    at most 0.25   0.552               at least 0.2
-ss_cold_low     0.191                    at most 0.25   0.286               at least 0.2
-ff_hot_high     -0.013                   at most 0.25   0.852               at least 0.2
+tt              0.101                    at most 0.25   0.555               at least 0.2
+ss_cold_low     0.185                    at most 0.25   0.291               at least 0.2
+ff_hot_high     -0.016                   at most 0.25   0.855               at least 0.2
 ==============  =======================  =============  ==================  =============
 
 Every worst point is at f0 = 10 kHz, the forward bias at an input of 1.1 V and the headroom at 1.3 V. Figures
@@ -143,9 +155,9 @@ from the pair's well coupling and the pole of the diode nodes, as the well-coupl
 ==============  ==========  =========  ===========
 Corner          Peak (dB)   f0 (Hz)    IB (nA)
 ==============  ==========  =========  ===========
-tt              1.565       998.4      4.18
-ss_cold_low     1.432       996.9      4.31
-ff_hot_high     1.688       998.6      4.20
+tt              1.609       1001.0     3.88
+ss_cold_low     1.499       1000.6     3.94
+ff_hot_high     1.708       1000.4     3.95
 ==============  ==========  =========  ===========
 
 Figures from ``make ota-char`` and ``signoff run signoff/sos_sky130.toml``.

@@ -152,7 +152,11 @@ def section_table(kit):
 
 
 def sos_lowpass(kit, cap="mim", q=1.0):
-    """Map a requested Q onto the section's capacitor unit counts on KIT."""
+    """Map a requested Q onto the section's capacitor unit counts on KIT.
+
+    q is the Q of an ideal second-order low-pass with the same peak gain at equal bias. The OTA's own lag
+    raises the section's Q above sqrt(C2 / C1), by the kit's measured lag factor.
+    """
     kit = kit if isinstance(kit, Kit) else Kit(kit)
     table = section_table(kit)
 
