@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from benchrun import figures, run_bench
 from echolattice import Kit, blocks
 from echolattice import netlist as netlist_module
 from echolattice.blocks.sos_lowpass import SectionError, section_table
@@ -215,3 +216,19 @@ def test_build_sos_on_uncharacterised_kit_fails(tmp_path):
         "so no q is reachable"
     ]
     assert not list(tmp_path.rglob("*.spice"))
+
+
+def test_lag_factor_matches_ac_bench(kit, tmp_path):
+    # Renew lag_factor in the kit file when this fails after an OTA change
+    table = section_table(kit)
+    section = blocks.sos_lowpass(kit)
+    netlist = section.write_netlist(tmp_path / "netlist")
+    deck = Path(__file__).resolve().parent.parent / "benches" / "sos" / "ac.sp"
+    peak_db = figures(run_bench(deck, netlist, tmp_path / "run"), ["peak_db"])["peak_db"]
+
+    # Take the Q of an ideal section with the same peak
+    peak = 10 ** (peak_db / 20)
+    q_peak = math.sqrt((peak * peak + peak * math.sqrt(peak * peak - 1)) / 2)
+    measured = q_peak / math.sqrt(section.c2_units / section.c1_units)
+    print(f"peak {peak_db:.4f} dB at tt, ideal Q {q_peak:.4f}, lag factor {measured:.4f}, kit {table.lag_factor}")
+    assert measured == pytest.approx(table.lag_factor, rel=0.01)
