@@ -6,8 +6,10 @@ the plan, to the test or run that covers it. A finding whose part is not built y
 architecture's "Order of work" that builds it. Severities are the review's own. The second reading gave no
 severities, so its rows say "case".
 
-You read the status column as follows. "Met" means the covering test or run exists and passes. "Open" means
-the part is not built, and the item stands in ``signoff/pending``.
+You read the status column as follows. "Met" means the covering test or run exists and passes. "Met on the
+schematic" means the covering row passes on the schematic and its check after extraction waits for the
+layout, so the row stands in ``signoff/pending``. "Open" means the part is not built, and the item stands in
+``signoff/pending``.
 
 Findings
 --------
@@ -30,7 +32,7 @@ Findings
        a self-cascoded tail on the reference's gate line, 1.2 V input level.
      - The project's rows ``source_well_bias`` and ``tail_headroom`` in ``signoff/sos_sky130.toml``, simulated
        by the ``op_margin`` bench on the extracted OTA at every locked corner. The worst case is ss_cold_low
-       with 0.191 V of forward bias and 0.286 V of headroom (``signoff run signoff/sos_sky130.toml``).
+       with 0.185 V of forward bias and 0.291 V of headroom (``signoff run signoff/sos_sky130.toml``).
      - Met
    * - DR2
      - blocker
@@ -43,9 +45,10 @@ Findings
    * - DR3
      - major
      - The supply reached 196 nA to 274 nA against 200 nA.
-     - The output mirror gain is now 1 and not 4 (see the case R2-1 below), the tail is 8 times the reference,
-       and the cascodes need no bias branch. The section draws 102 nA to 122 nA at 1 kHz on the schematic,
-       from ``python3 benches/studies/coupling/run.py``.
+     - The output mirror gain is now 1 and not 4 (see the case R2-1 below), and the tail is 8 times the
+       reference. The NMOS output cascodes take one more branch of IB for their bias (finding DR10). The
+       first OTA drew 102 nA to 122 nA at 1 kHz in the section on the schematic, from
+       ``python3 benches/studies/coupling/run.py``. The present OTA is not measured yet.
      - The section's op bench and its branch-sum cross-check, step 2.
      - Open (step 2)
    * - DR4
@@ -88,6 +91,52 @@ Findings
      - ``tests/test_signoff_all.py`` runs the step against stand-in commands that die without a verdict,
        print ``SIGNOFF PARTIAL``, exit 1 after ``SIGNOFF OPEN``, skip a configuration, or find none.
      - Met
+   * - DR10
+     - blocker
+     - The first OTA let about 120 fF from VDD into each output, and the extracted section read 23 dB of
+       supply rejection at f0 = 1 kHz against 40 dB.
+     - The output stage is redrawn. Every device with its drain on OUT or on the PMOS mirror's diode node is a
+       single narrow device, and the NMOS cascodes take their gate from a bias diode fed by a copy of IB, so
+       the stack on that diode node keeps a high output resistance. On the OTA's schematic at tt the
+       admittance from VDD into OUT at 1 kHz falls from 111 fF and 0.23 nS to about 5 fF and 0.05 nS (see
+       the supply-rejection study).
+     - The ``psrr`` bench on the section's schematic reads 49.3 dB to 52.6 dB over the locked corners, above
+       the 46 dB target (``signoff run signoff/sos_sky130.toml``). The OTA still passes DRC, LVS and
+       extraction, and its rows ``source_well_bias``, ``tail_headroom`` and ``coupling_peak`` still hold. The
+       row after extraction comes with the section's layout, step 3.
+     - Met on the schematic
+   * - DR11
+     - major
+     - Two extracted first OTAs peaked at 2.21 dB at f0 = 10 kHz and ff_hot_high, 0.04 dB under the row.
+     - C2 is 11 units of 0.25 pF against 20 for C1, chosen so that the peak keeps at least 0.3 dB to both
+       bounds of the peak row at 100 Hz and 10 kHz at every locked corner. ``blocks.sos_lowpass`` maps q to
+       this ratio through the kit's measured lag.
+     - The project's rows ``peak_100hz`` and ``peak_10khz``, from the ``ac`` bench. On the schematic the
+       peak stays within 0.81 dB to 1.70 dB over both ends and all corners (``signoff run
+       signoff/sos_sky130.toml``). The rows after extraction come with the layout, step 3.
+     - Met on the schematic
+   * - DR12
+     - major
+     - With the lag, a bias ratio IB1 / IB2 near 5 makes the section oscillate.
+     - Not built yet. The damping term C1 gm2 - gm1 Clag2 - gm2 Clag1 is written out in the section's
+       datasheet. The ratio bench, the ring-down row and the refusal in ``blocks.sos_lowpass`` follow.
+     - The project's row ``ring_down``, written in ``signoff/sos_sky130.toml`` and listed in
+       ``signoff/pending``, step 2.
+     - Open (step 2)
+   * - DR13
+     - major
+     - A Verilog-A model without the lag cannot match the extracted Q or f0.
+     - Not built yet. The model will carry gm - s Clag and the well capacitance from the admittance bench.
+     - The Verilog-A check, step 5.
+     - Open (step 5)
+   * - DR14
+     - major
+     - The rule of coupling below a few percent of C contradicted the design, and no netlist holds the
+       gate-to-well capacitance.
+     - The peak itself is held at both ends of the tuning range (DR11), and ``blocks.sos_lowpass`` takes the
+       capacitor ratio from the measured lag instead of a coupling rule.
+     - The peak rows of DR11. The admittance bench that reports Clag / C1 beside the peak follows, step 2.
+     - Open (step 2)
 
 Noted without a failing case
 ----------------------------
@@ -139,11 +188,13 @@ Second reading of the plan
        coupling. No M from 1 to 4 meets the row with equal capacitors. The OTA now has M = 1, and the
        section takes C1 = 5 pF and C2 = 3 pF, which peaks at 1.23 dB to 1.40 dB over the three corners and
        at 0.99 dB to 1.85 dB over f0 from 100 Hz to 10 kHz. All figures come from
-       ``python3 benches/studies/coupling/run.py`` (see the well-coupling study). C2 / C1 = q^2 no longer
-       gives Q = 1, so the section's constructor must carry the ratio that the study found.
+       ``python3 benches/studies/coupling/run.py`` on the first OTA (see the well-coupling study).
+       C2 / C1 = q^2 no longer gives Q = 1, so the section's constructor must carry the ratio that the study
+       found.
      - The project's row ``coupling_peak`` in ``signoff/sos_sky130.toml``: two extracted OTAs in the section's
-       loop with MIM capacitors peak at 1.43 dB to 1.69 dB over the locked corners
-       (``signoff run signoff/sos_sky130.toml``). The section's own ac bench follows in steps 2 and 3.
+       loop with MIM capacitors peak at 1.50 dB to 1.71 dB over the locked corners
+       (``signoff run signoff/sos_sky130.toml``). The section itself now takes C2 = 2.75 pF from
+       ``blocks.sos_lowpass`` (finding DR11), and its ``ac`` bench holds the peak on the schematic.
      - Met for the OTA
    * - R2-2
      - Alternating and checkerboard data cannot show a write decoder that ignores WA[2] or swaps two address
