@@ -47,10 +47,15 @@ A configuration also fails CI when signoff exits with a non-zero code, when its 
 |---|---|
 | `make all` | every block and view on every kit built so far |
 | `make ota KIT=sky130A` | the wide-linear-range OTA on one kit, in `build/KIT/wlr_ota/` |
+| `make sos KIT=sky130A` | the second-order section's schematic netlist on one kit, in `build/KIT/sos_lowpass/` (its layout is not drawn yet) |
 | `make ota-char` | the OTA's transfer, operating-point and coupling benches on its extracted netlist at every locked corner |
 | `make signoff` | `make all`, then `signoff run` on every configuration |
 | `make test` | the unit tests, which fail when no test runs |
 | `make clean` | removes `build/` and keeps `.venv` |
+
+## Datasheets
+
+`doc/wlr_ota.rst` describes the OTA and `doc/sos_lowpass.rst` the section, with each figure and the run that made it. `doc/design_review.rst` follows every finding of the architecture's review to the test or run that covers it, and `doc/studies/` holds the design studies.
 
 ## Continuous integration
 
