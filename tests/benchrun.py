@@ -14,6 +14,14 @@ RUN = ROOT / "benches" / "ota" / "run.sh"
 FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SHELL = shutil.which("sh") or "/bin/sh"
 NGSPICE_HANG_GUARD_S = 300
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    match = re.fullmatch(rf"({FIGURE})([fpnumk]?)", text.strip().lower())
+    if match is None:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def run_bench(deck, netlist, run_dir, environment=None):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchrun import FIGURE, figures, run_bench
+from benchrun import figures, run_bench, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota" / "coupling_ac.sp"
@@ -16,7 +16,6 @@ IDEAL = CASES / "coupling_ideal_ota.spice"
 SWAPPED = CASES / "coupling_swapped_ota.spice"
 GARBLED = CASES / "netlist_garbled.spice"
 PROBE = CASES / "coupling_mim_probe.sp"
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 C1 = 5e-12
 C2 = 3e-12
@@ -31,13 +30,6 @@ Q_TOLERANCE = 0.01
 CAPACITANCE_TOLERANCE = 1e-3
 BENCH_FIGURES = ["trim_steps", "f0_hz", "iref_na", "peak_db"]
 TRIMMED_FIGURES = BENCH_FIGURES + ["peak_hz", "q"]
-
-
-def spice_number(text):
-    match = re.fullmatch(rf"({FIGURE})([fpnumk]?)", text.strip().lower())
-    if match is None:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def deck_setting(name):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchrun import FIGURE, figures, run_bench
+from benchrun import FIGURE, figures, run_bench, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "sos"
@@ -37,7 +37,6 @@ AC_FIGURES = ["trim_steps", "f0_hz", "iref_na", "peak_db", "q", "iref_100hz_na",
               "iref_10khz_na", "peak_10khz_db"]
 PSRR_FIGURES = ["trim_steps", "f0_hz", "iref_na", "psrr_1k_db", "psrr_1m_db", "gain_vdd_1k_db"]
 TUNE_FIGURES = ["f0_min_hz", "f0_max_hz"]
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def load_module(path):
@@ -49,13 +48,6 @@ def load_module(path):
 
 MAKE_DECKS = load_module(BENCHES / "make_decks.py")
 TUNE_POST = load_module(BENCHES / "tune_post.py")
-
-
-def spice_number(text):
-    match = re.fullmatch(rf"({FIGURE})([fpnumk]?)", text.strip().lower())
-    if match is None:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def fixture_values(path):

@@ -5,40 +5,18 @@ import os
 import sys
 from pathlib import Path
 
+# Take the shared table reader from benches/, since signoff runs this script by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from points import PointsError, read_points as points_table  # noqa: E402
+
 POINTS_FILE = "op_points.txt"
 HEADER = ["point", "f0_hz", "iref_na", "gm_ns", "v_inp", "v_inn", "v_vdd", "v_vs"]
 END_LINE = "done"
 
 
-class PointsError(Exception):
-    pass
-
-
 def read_points(path):
     """Return the rows of a complete points file as dictionaries of floats."""
-    if not path.is_file():
-        raise PointsError(f"{path} is missing")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0].split() != HEADER:
-        raise PointsError(f"{path} does not start with the header {' '.join(HEADER)}")
-    if lines[-1] != END_LINE:
-        raise PointsError(f"{path} does not end with '{END_LINE}', so the run stopped early")
-
-    points = []
-    for number, line in enumerate(lines[1:-1], start=2):
-        fields = line.split()
-        if len(fields) != len(HEADER) or fields[0] != "point":
-            raise PointsError(f"{path}:{number}: cannot read '{line}'")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise PointsError(f"{path}:{number}: cannot read '{line}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PointsError(f"{path}:{number}: non-finite value in '{line}'")
-        points.append(dict(zip(HEADER[1:], values)))
-    if not points:
-        raise PointsError(f"{path} holds no points")
-    return points
+    return [values for _, _, values in points_table(path, HEADER, END_LINE)]
 
 
 def margins(points):

@@ -5,6 +5,10 @@ import os
 import sys
 from pathlib import Path
 
+# Take the shared table reader from benches/, since signoff runs this script by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from points import PointsError, read_points as points_table  # noqa: E402
+
 POINTS_FILE = "tune_points.txt"
 HEADER = ["point", "iref_na", "crossed", "f0_hz", "peak_db"]
 END_LINE = "done"
@@ -14,37 +18,13 @@ F0_CENTRE_HZ = 1000.0
 NO_RANGE_HZ = (1e9, 0.0)
 
 
-class PointsError(Exception):
-    pass
-
-
 def read_points(path):
     """Return the rows of a complete table as dictionaries, in order of rising bias."""
-    if not path.is_file():
-        raise PointsError(f"{path} is missing")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0].split() != HEADER:
-        raise PointsError(f"{path} does not start with the header {' '.join(HEADER)}")
-    if lines[-1] != END_LINE:
-        raise PointsError(f"{path} does not end with '{END_LINE}', so the run stopped early")
-
     points = []
-    for number, line in enumerate(lines[1:-1], start=2):
-        fields = line.split()
-        if len(fields) != len(HEADER) or fields[0] != "point":
-            raise PointsError(f"{path}:{number}: cannot read '{line}'")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise PointsError(f"{path}:{number}: cannot read '{line}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PointsError(f"{path}:{number}: non-finite value in '{line}'")
-        point = dict(zip(HEADER[1:], values))
+    for number, line, point in points_table(path, HEADER, END_LINE):
         if point["iref_na"] <= 0 or point["crossed"] not in (0, 1) or point["crossed"] and point["f0_hz"] <= 0:
             raise PointsError(f"{path}:{number}: bias, crossing flag or f0 out of range in '{line}'")
         points.append(point)
-    if not points:
-        raise PointsError(f"{path} holds no points")
 
     # Sort by bias, since the run is contiguous in bias and not in the order of the file
     points.sort(key=lambda point: point["iref_na"])
