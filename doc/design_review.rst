@@ -98,8 +98,8 @@ Findings
      - The output stage is redrawn. Every device with its drain on OUT or on the PMOS mirror's diode node is a
        single narrow device, and the NMOS cascodes take their gate from a bias diode fed by a copy of IB, so
        the stack on that diode node keeps a high output resistance. On the OTA's schematic at tt the
-       admittance from VDD into OUT at 1 kHz falls from 111 fF and 0.23 nS to about 5 fF and 0.05 nS (see
-       the supply-rejection study).
+       admittance from VDD into OUT at 1 kHz falls from 111 fF and 211 pS to 5.1 fF and 54 pS, from
+       ``python3 benches/studies/supply/run.py`` on both netlists (see the supply-rejection study).
      - The ``psrr`` bench on the section's schematic reads 49.3 dB to 52.6 dB over the locked corners, above
        the 46 dB target (``signoff run signoff/sos_sky130.toml``). The OTA still passes DRC, LVS and
        extraction, and its rows ``source_well_bias``, ``tail_headroom`` and ``coupling_peak`` still hold. The
