@@ -24,6 +24,13 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+def deck_setting(deck, name):
+    """A value that the deck's control section sets once with let."""
+    found = re.findall(rf"^let {name} = (\S+)\s*$", Path(deck).read_text(), flags=re.MULTILINE)
+    assert len(found) == 1, f"{Path(deck).name} sets {name} {len(found)} times, expected once"
+    return spice_number(found[0])
+
+
 def run_bench(deck, netlist, run_dir, environment=None):
     """Run a deck at tt through run.sh, which adds the kit's models as signoff does."""
     environment = dict(os.environ) if environment is None else environment

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchrun import figures, run_bench, spice_number
+from benchrun import deck_setting, figures, run_bench, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota" / "coupling_ac.sp"
@@ -30,13 +30,6 @@ Q_TOLERANCE = 0.01
 CAPACITANCE_TOLERANCE = 1e-3
 BENCH_FIGURES = ["trim_steps", "f0_hz", "iref_na", "peak_db"]
 TRIMMED_FIGURES = BENCH_FIGURES + ["peak_hz", "q"]
-
-
-def deck_setting(name):
-    """A trim limit from the deck's control section."""
-    found = re.findall(rf"^let {name} = (\S+)\s*$", DECK.read_text(), flags=re.MULTILINE)
-    assert len(found) == 1, f"the deck sets {name} {len(found)} times, expected once"
-    return spice_number(found[0])
 
 
 def start_bias():
@@ -83,7 +76,7 @@ def check_trimmed(values, c1, c2, gm_per_ampere=GM_PER_AMPERE, exponent=1.0):
     peak_db = hand_peak_db(q)
     iref = hand_iref(values["f0_hz"], c1, c2, gm_per_ampere, exponent)
     print(f"  hand: Q {q:.5f}, peak {peak_db:.5f} dB, iref {iref * 1e9:.5g} nA", flush=True)
-    assert values["f0_hz"] == pytest.approx(F_TARGET, rel=deck_setting("tolerance"))
+    assert values["f0_hz"] == pytest.approx(F_TARGET, rel=deck_setting(DECK, "tolerance"))
     assert abs(values["peak_db"] - peak_db) <= PEAK_TOLERANCE_DB
     assert values["iref_na"] == pytest.approx(iref * 1e9, rel=IREF_TOLERANCE)
     assert values["q"] == pytest.approx(q, rel=Q_TOLERANCE)
@@ -148,7 +141,7 @@ def test_swapped_inputs_fail(tmp_path):
         "below_min_within_tolerance", "below_min_past_tolerance"])
 def test_bias_limits(tmp_path, bound, factor, trimmed):
     # Set k so that 1 kHz needs the bound times factor, while the trim stops at the bound
-    limit = deck_setting(bound)
+    limit = deck_setting(DECK, bound)
     needed = limit * factor
     gm_per_ampere = 2 * math.pi * F_TARGET * math.sqrt(C1 * C2) / needed
     print(f"needs {needed * 1e9:.5g} nA against a limit of {limit * 1e9:.5g} nA", flush=True)
@@ -167,7 +160,7 @@ def test_step_limit(tmp_path, ratio, trimmed):
     # With gm = k Iref^0.3 each step leaves 0.7 of the error in log f0. Starting ratio f0 / 1 kHz
     # of 1.11 reaches the tolerance at the tenth step, 1.16 would need an eleventh.
     exponent = 0.3
-    max_steps = deck_setting("max_steps")
+    max_steps = deck_setting(DECK, "max_steps")
     target_gm = 2 * math.pi * F_TARGET * math.sqrt(C1 * C2)
     gm_per_ampere = ratio * target_gm / start_bias() ** exponent
     netlist = variant(tmp_path, gm_per_ampere=gm_per_ampere, gm_exponent=exponent)

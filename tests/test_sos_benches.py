@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchrun import FIGURE, figures, run_bench, spice_number
+from benchrun import FIGURE, deck_setting, figures, run_bench, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "sos"
@@ -70,12 +70,6 @@ def variant(path, folder, **values):
     copy = folder / path.name
     copy.write_text(text)
     return copy
-
-
-def deck_setting(deck, name):
-    found = re.findall(rf"^let {name} = (\S+)\s*$", deck.read_text(), flags=re.MULTILINE)
-    assert len(found) == 1, f"{deck.name} sets {name} {len(found)} times, expected once"
-    return spice_number(found[0])
 
 
 def tune_biases():
