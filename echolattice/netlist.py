@@ -178,6 +178,25 @@ def sizes(netlist_path):
     return devices
 
 
+def top_elements(netlist_path):
+    """Element names of the netlist's first subcircuit, devices and instances alike."""
+    names = []
+    inside = False
+    for number, line in logical_lines(Path(netlist_path).read_text()):
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            inside = True
+        elif lower.startswith(".ends"):
+            break
+        elif inside and line and not line.startswith(("*", ".")):
+            names.append(line.split()[0])
+    if not inside:
+        raise NetlistError(f"{netlist_path}: no .subckt found")
+    if not names:
+        raise NetlistError(f"{netlist_path}: the first subcircuit holds no elements")
+    return names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Netlist a block's xschem schematic")
     parser.add_argument("block")
@@ -186,11 +205,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         path = export(args.kit, args.block, args.out)
-        count = len(sizes(path))
+        count = len(top_elements(path))
     except Exception as error:
         print(f"netlist: FAILED: {error}", file=sys.stderr)
         return 1
-    print(f"netlist: {path} with {count} devices")
+    print(f"netlist: {path} with {count} elements")
     return 0
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from echolattice.netlist import NetlistError, export, sizes
+from echolattice.netlist import NetlistError, export, sizes, top_elements
 
 CASES = Path(__file__).parent / "cases"
 
@@ -86,3 +86,15 @@ def test_export_without_subckt_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_xschem(tmp_path / "bin", script))
     with pytest.raises(NetlistError, match="no .subckt"):
         export("sky130A", "wlr_ota", tmp_path / "out")
+
+
+def test_top_elements_of_section():
+    print("listing the section's elements, instances and devices alike")
+    names = top_elements(CASES / "sos_netlist_small.spice")
+    assert names == ["x1", "x2", "XC1", "XC2"]
+
+
+def test_top_elements_need_a_subcircuit():
+    print("a file without .subckt must fail")
+    with pytest.raises(NetlistError, match="no .subckt"):
+        top_elements(CASES / "netlist_no_subckt.spice")

@@ -6,8 +6,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# Take the table's name and header from the post script that reads it
+# Import the deck modules, and the tune table's header from the post script that reads it
 sys.path.insert(0, str(HERE))
+import admittance_deck  # noqa: E402
 import tune_post  # noqa: E402
 from deck_parts import PEAK, Q, TRIM_SETTINGS, CROSSING, deck, indent, trim  # noqa: E402
 
@@ -132,7 +133,12 @@ def tune_deck():
 
 
 def decks():
-    return {"ac.sp": ac_deck(), "psrr.sp": psrr_deck(), "tune.sp": tune_deck()}
+    return {
+        "ac.sp": ac_deck(),
+        "psrr.sp": psrr_deck(),
+        "tune.sp": tune_deck(),
+        "admittance.sp": admittance_deck.admittance_deck(),
+    }
 
 
 def main():
