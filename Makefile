@@ -9,7 +9,7 @@ INSTALLED = $(VENV)/.installed
 OTA_KITS = sky130A
 SOS_KITS = sky130A
 
-.PHONY: all ota sos ota-char test signoff clean venv
+.PHONY: all ota sos ota-char mc-long test signoff clean venv
 
 all: $(addprefix ota-,$(OTA_KITS)) $(addprefix sos-,$(SOS_KITS))
 
@@ -45,6 +45,15 @@ test: venv
 # Characterise the OTA on its extracted netlist at every locked corner
 ota-char: ota-sky130A
 	signoff sim signoff/sos_sky130.toml ota_transfer op_margin coupling_ac --out build/char/wlr_ota
+
+# Draw 300 mismatch samples of the section's offset at tt and print their mean and sigma
+# Set MC_CORES to cap the cores that signoff uses. The summary is printed even when the row fails, and the
+# target then exits with signoff's status.
+mc-long: sos-sky130A
+	signoff sim signoff/sos_sky130.toml offset --corner tt --samples 300 $(if $(MC_CORES),-j $(MC_CORES)) \
+		--out build/mc/offset; status=$$?; \
+	$(PYTHON) benches/sos/sample_stats.py build/mc/offset/spec/offset vos_mv 300 || exit 1; \
+	exit $$status
 
 signoff: all
 	bash scripts/signoff_all.sh

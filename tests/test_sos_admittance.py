@@ -100,7 +100,7 @@ def no_figures(result):
 
 def test_deck_equals_generator_output():
     print("comparing benches/sos/admittance.sp with admittance_deck.py")
-    assert DECK.read_text() == ADMITTANCE.admittance_deck(), "admittance.sp is stale: run its generator"
+    assert DECK.read_text() == ADMITTANCE.admittance_deck(), "admittance.sp is stale: run benches/sos/make_decks.py"
 
 
 def test_deck_follows_bench_conventions():

@@ -99,13 +99,3 @@ def admittance_deck():
     title = ("sos_lowpass admittance: gm, Clag and input capacitance of one OTA with its output held, "
              "at the equal bias trimmed to f0 of 1 kHz, 100 Hz and 10 kHz")
     return deck(title, TRIM_SETTINGS, SETTINGS, *blocks, circuit=CIRCUIT + "\n" + LONE_OTA)
-
-
-def main():
-    (HERE / "admittance.sp").write_text(admittance_deck())
-    print("admittance_deck: wrote benches/sos/admittance.sp", file=sys.stderr)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -9,6 +9,7 @@ HERE = Path(__file__).resolve().parent
 # Import the deck modules, and the tune table's header from the post script that reads it
 sys.path.insert(0, str(HERE))
 import admittance_deck  # noqa: E402
+import dc_decks  # noqa: E402
 import tune_post  # noqa: E402
 from deck_parts import PEAK, Q, TRIM_SETTINGS, CROSSING, deck, indent, trim  # noqa: E402
 
@@ -19,6 +20,10 @@ TUNE_POINTS_PER_DECADE = 8
 
 def ac_deck():
     first = [
+        "* write the trimmed responses with one frequency column and a header",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
         trim(1000),
         "if trimmed = 1",
         indent(Q),
@@ -29,6 +34,7 @@ def ac_deck():
         '  echo "iref_na = $&iref_na"',
         '  echo "peak_db = $&peak_db"',
         '  echo "q = $&q"',
+        "  wrdata ac_1khz.txt mag_db phase_deg",
         "else",
         "  * Print a peak far outside the row, so that a failed trim can never pass it.",
         '  echo "trim to 1 kHz failed at step $&step, peak_db is set to 99 dB"',
@@ -48,6 +54,7 @@ def ac_deck():
             "if trimmed = 1",
             indent(PEAK),
             f'  echo "peak_{label}_db = $&peak_db"',
+            f"  wrdata ac_{label}.txt mag_db phase_deg",
             "else",
             f'  echo "trim to {target} Hz failed at step $&step, peak_{label}_db is set to 99 dB"',
             f'  echo "peak_{label}_db = 99"',
@@ -138,6 +145,7 @@ def decks():
         "psrr.sp": psrr_deck(),
         "tune.sp": tune_deck(),
         "admittance.sp": admittance_deck.admittance_deck(),
+        **dc_decks.decks(),
     }
 
 
