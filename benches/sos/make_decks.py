@@ -10,6 +10,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import admittance_deck  # noqa: E402
 import dc_decks  # noqa: E402
+import distortion  # noqa: E402
 import tune_post  # noqa: E402
 from deck_parts import PEAK, Q, TRIM_SETTINGS, CROSSING, deck, indent, trim  # noqa: E402
 
@@ -146,6 +147,7 @@ def decks():
         "tune.sp": tune_deck(),
         "admittance.sp": admittance_deck.admittance_deck(),
         **dc_decks.decks(),
+        **distortion.decks(),
     }
 
 
