@@ -9,7 +9,7 @@ INSTALLED = $(VENV)/.installed
 OTA_KITS = sky130A
 SOS_KITS = sky130A
 
-.PHONY: all ota sos ota-char mc-long test signoff clean venv
+.PHONY: all ota sos ota-char mc-long datasheet-plots test signoff clean venv
 
 all: $(addprefix ota-,$(OTA_KITS)) $(addprefix sos-,$(SOS_KITS))
 
@@ -54,6 +54,12 @@ mc-long: sos-sky130A
 		--out build/mc/offset; status=$$?; \
 	$(PYTHON) benches/sos/sample_stats.py build/mc/offset/spec/offset vos_mv 300 || exit 1; \
 	exit $$status
+
+# Draw the section datasheet's plots from fresh ac and thd runs and from the samples of make mc-long
+datasheet-plots: sos-sky130A
+	$(PYTHON) -m pip install --disable-pip-version-check -q -e '.[plot]'
+	signoff sim signoff/sos_sky130.toml ac thd --out build/datasheet
+	$(PYTHON) benches/sos/datasheet_plots.py build/datasheet build/mc/offset/spec/offset doc/figures
 
 signoff: all
 	bash scripts/signoff_all.sh
