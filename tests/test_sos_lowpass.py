@@ -26,6 +26,9 @@ IOPIN = re.compile(r"^C\s+\{iopin\.sym\}.*\blab=(\S+?)[\s}]")
 LAG = 1.324
 C1_UNITS = 20
 TOLERANCE = 0.03
+SAFE_RATIO = 1.5
+DEFAULT_UNITS = 11
+SAFE_UNITS_MAX = 16
 
 
 @pytest.fixture(scope="module")
@@ -35,6 +38,10 @@ def kit():
 
 def drawn(units):
     return LAG * math.sqrt(units / C1_UNITS)
+
+
+def q_safe_max():
+    return drawn(DEFAULT_UNITS) * math.sqrt(SAFE_RATIO)
 
 
 def cap_line(text, name):
@@ -60,15 +67,16 @@ def test_default_q_maps_to_eleven_units(kit):
     assert section.unit_pf == pytest.approx(0.25)
     assert section.c1_pf == pytest.approx(5.0) and section.c2_pf == pytest.approx(2.75)
     assert section.q_drawn == pytest.approx(drawn(11))
+    assert section.safe_ratio == SAFE_RATIO
     with pytest.raises(AttributeError):
         section.c2_units = 12
 
 
 def test_kit_name_is_accepted():
-    assert blocks.sos_lowpass("sky130A", q=1.5).c2_units == 26
+    assert blocks.sos_lowpass("sky130A", q=1.1).c2_units == 14
 
 
-@pytest.mark.parametrize("units", [4, 40])
+@pytest.mark.parametrize("units", [4, SAFE_UNITS_MAX])
 def test_drawn_ends_pass(kit, units):
     print(f"q {drawn(units):.5f} drawn with {units} units")
     section = blocks.sos_lowpass(kit, q=drawn(units))
@@ -77,29 +85,59 @@ def test_drawn_ends_pass(kit, units):
 
 
 def test_reachable_ends(kit):
-    # Check the lower end, set by the tolerance around 4 units, and the upper end, set by rounding 40.5 units
+    # Check the lower end, set by the tolerance around 4 units, and the upper end, set by the safe bias ratio
     low = drawn(4) / (1 + TOLERANCE)
-    high = LAG * math.sqrt(40.5 / C1_UNITS)
+    high = q_safe_max()
     print(f"reachable q {low:.5f} to {high:.5f}")
     assert blocks.sos_lowpass(kit, q=low + 1e-4).c2_units == 4
-    assert blocks.sos_lowpass(kit, q=high - 1e-4).c2_units == 40
-    with pytest.raises(SectionError, match=r"below the least drawn q 0\.5921 \(4 C2 units\).*0\.5749 to 1\.884"):
+    assert blocks.sos_lowpass(kit, q=high - 1e-4).c2_units == SAFE_UNITS_MAX
+    with pytest.raises(SectionError, match=r"below the least drawn q 0\.5921 \(4 C2 units\).*0\.5749 to 1\.203"):
         blocks.sos_lowpass(kit, q=low - 1e-4)
-    with pytest.raises(SectionError, match=r"needs 40\.5\d* C2 units, outside 4 to 40.*0\.5749 to 1\.884"):
+    with pytest.raises(SectionError, match=r"safe bias ratio IB1 / IB2 would be 0\.971, below 1.*0\.5749 to 1\.203"):
         blocks.sos_lowpass(kit, q=high + 1e-4)
 
 
-@pytest.mark.parametrize("q", [0.62, 0.635])
-def test_q_between_unit_counts_fails(kit, q):
-    # Check both sides of the gap: 0.62 rounds to 4 units (q 0.5921, 4.5 % off), 0.635 to 5 units (q 0.662, 4.3 % off)
-    print(f"q {q} between 4 and 5 units")
-    assert min(abs(drawn(4) - q), abs(drawn(5) - q)) / q > TOLERANCE
-    with pytest.raises(SectionError, match=r"between drawn q 0\.5921 \(4 C2 units\) and 0\.662 \(5 C2 units\)"):
-        blocks.sos_lowpass(kit, q=q)
+def test_q_past_the_range_fails_on_units(kit):
+    with pytest.raises(SectionError, match=r"needs 40\.5\d* C2 units, outside 4 to 40.*0\.5749 to 1\.203"):
+        blocks.sos_lowpass(kit, q=LAG * math.sqrt(40.5 / C1_UNITS) + 1e-4)
+
+
+# Safe bias ratio
+
+def test_safe_ratio_limit(kit):
+    # 16 units keep a safe ratio of 1.5 * 11 / 16 = 1.031, and 17 units would leave 0.971, below equal bias
+    inside = blocks.sos_lowpass(kit, q=drawn(SAFE_UNITS_MAX))
+    print(f"q {drawn(SAFE_UNITS_MAX):.5f}: {inside.c2_units} units, safe ratio {inside.safe_ratio:.5f}")
+    assert inside.c2_units == SAFE_UNITS_MAX
+    assert inside.safe_ratio == pytest.approx(SAFE_RATIO * DEFAULT_UNITS / SAFE_UNITS_MAX)
+    assert inside.safe_ratio >= 1
+    message = (r"q 1\.2206\d* draws 17 C2 units \(q 1\.221\), whose safe bias ratio IB1 / IB2 would be 0\.971, below 1: "
+               r"the kit's safe ratio 1\.5 holds at 11 units, so q may not exceed 1\.203")
+    with pytest.raises(SectionError, match=message):
+        blocks.sos_lowpass(kit, q=drawn(SAFE_UNITS_MAX + 1))
+
+
+@pytest.mark.parametrize("units", [(12, 16), (16, 12)], ids=["rising", "falling"])
+def test_safe_ratio_scales_above_default_q(kit, units):
+    sections = [blocks.sos_lowpass(kit, q=drawn(count)) for count in units]
+    for section in sections:
+        hand = SAFE_RATIO * (drawn(DEFAULT_UNITS) / section.q_drawn) ** 2
+        print(f"{section.c2_units} units, q {section.q_drawn:.4f}: safe ratio {section.safe_ratio:.4f}, hand {hand:.4f}")
+        assert section.safe_ratio == pytest.approx(hand)
+    small, large = sorted(sections, key=lambda section: section.q_drawn)
+    assert small.safe_ratio == pytest.approx(SAFE_RATIO * 11 / 12)
+    assert large.safe_ratio == pytest.approx(SAFE_RATIO * 11 / 16)
+
+
+@pytest.mark.parametrize("units", [4, 6, DEFAULT_UNITS])
+def test_safe_ratio_holds_at_the_kit_value_below_default_q(kit, units):
+    section = blocks.sos_lowpass(kit, q=drawn(units))
+    print(f"{units} units: safe ratio {section.safe_ratio}")
+    assert section.safe_ratio == SAFE_RATIO
 
 
 def test_other_cap_fails(kit):
-    with pytest.raises(SectionError, match=r"cap 'poly' is not available.*reachable q on sky130A: 0\.5749 to 1\.884"):
+    with pytest.raises(SectionError, match=r"cap 'poly' is not available.*reachable q on sky130A: 0\.5749 to 1\.203"):
         blocks.sos_lowpass(kit, cap="poly")
 
 
@@ -128,6 +166,10 @@ def test_huge_q_fails(kit):
     ("lag_factor", 0.0, "lag_factor = 0.0 must be positive"),
     ("q_tolerance", -0.01, "q_tolerance = -0.01 must not be negative"),
     ("c2_units_min", 41, "c2_units_min 41 exceeds c2_units_max 40"),
+    ("safe_ratio", None, "has no safe_ratio"),
+    ("safe_ratio", "1.5", "safe_ratio = '1.5' is not a number"),
+    ("safe_ratio", 0.99, "safe_ratio = 0.99 must be at least 1"),
+    ("c2_units_max", 10, "the default q 1 draws 11 C2 units, outside 4 to 10"),
 ])
 def test_garbled_table_fails(key, value, message):
     print(f"[section] {key} = {value!r}")
@@ -143,7 +185,7 @@ def test_garbled_table_fails(key, value, message):
 def test_table_reads_kit_file(kit):
     table = section_table(kit)
     assert (table.unit_side_um, table.c2_units_min, table.c2_units_max) == (11.03, 4, 40)
-    assert (table.lag_factor, table.q_tolerance) == (LAG, TOLERANCE)
+    assert (table.lag_factor, table.q_tolerance, table.safe_ratio) == (LAG, TOLERANCE, SAFE_RATIO)
 
 
 def test_symbol_pins_match_schematic_ports():
@@ -153,7 +195,7 @@ def test_symbol_pins_match_schematic_ports():
     assert symbol_pins(SYMBOL) == PORTS
 
 
-@pytest.mark.parametrize("q, units", [(1.0, 11), (1.5, 26)])
+@pytest.mark.parametrize("q, units", [(1.0, 11), (1.1, 14)])
 def test_write_netlist_sets_c2(kit, tmp_path, q, units):
     print(f"q {q}: exporting the section with xschem")
     path = blocks.sos_lowpass(kit, q=q).write_netlist(tmp_path)
@@ -176,15 +218,15 @@ def test_write_netlist_rejects_garbled_capacitors(kit, tmp_path, monkeypatch, ca
     print(f"writing over {case}, which must fail")
     monkeypatch.setattr(netlist_module, "export", fake_export(case))
     with pytest.raises(NetlistError, match=re.escape(message)):
-        blocks.sos_lowpass(kit, q=1.5).write_netlist(tmp_path)
+        blocks.sos_lowpass(kit, q=1.1).write_netlist(tmp_path)
 
 
 def test_write_netlist_checks_change_landed(kit, tmp_path, monkeypatch):
     print("dropping the C2 write, which must fail")
     monkeypatch.setattr(netlist_module, "export", fake_export("sos_netlist_small.spice"))
     monkeypatch.setattr(Path, "write_text", lambda self, text, *args, **kwargs: len(text))
-    with pytest.raises(NetlistError, match="C2 reads 11 units after writing 26"):
-        blocks.sos_lowpass(kit, q=1.5).write_netlist(tmp_path)
+    with pytest.raises(NetlistError, match="C2 reads 11 units after writing 14"):
+        blocks.sos_lowpass(kit, q=1.1).write_netlist(tmp_path)
 
 
 def run(*arguments):

@@ -11,7 +11,8 @@ from echolattice.kit import Kit
 NAME = "sos_lowpass"
 CAPS = ("mim",)
 INTEGER_KEYS = ("c1_units", "c2_units_min", "c2_units_max")
-REAL_KEYS = ("unit_pf", "unit_side_um", "lag_factor", "q_tolerance")
+REAL_KEYS = ("unit_pf", "unit_side_um", "lag_factor", "q_tolerance", "safe_ratio")
+DEFAULT_Q = 1.0
 CAP_LINE = r"^(X{name}\s+\S+\s+\S+\s+\S+)(.*)$"
 
 
@@ -29,17 +30,41 @@ class Table:
     c2_units_max: int
     lag_factor: float
     q_tolerance: float
+    safe_ratio: float
 
     def q_drawn(self, c2_units):
         return self.lag_factor * math.sqrt(c2_units / self.c1_units)
 
+    def default_units(self):
+        """C2 unit count of the default section, at which the kit's safe ratio was measured."""
+        return round(self.c1_units * (DEFAULT_Q / self.lag_factor) ** 2)
+
+    def safe_ratio_at(self, c2_units):
+        """Largest safe IB1 / IB2 for C2_UNITS, taking Q as growing with sqrt(IB1 / IB2) and with sqrt(C2).
+
+        Below the default's unit count the ratio stays at the kit's. The lag makes Q grow faster than
+        sqrt(IB1 / IB2), so scaling the ratio up there would overstate it.
+        """
+        return self.safe_ratio * min(1.0, self.default_units() / c2_units)
+
+    def safe_units_max(self):
+        """Largest C2 unit count whose safe ratio is at least 1."""
+        return min(self.c2_units_max, math.floor(self.safe_ratio * self.default_units()))
+
+    def q_safe_max(self):
+        """The Q that the default section reaches at the kit's safe ratio."""
+        return self.q_drawn(self.default_units()) * math.sqrt(self.safe_ratio)
+
     def pieces(self):
         """Reachable q as merged (low, high) intervals, one or more per C2 unit count."""
         pieces = []
-        for units in range(self.c2_units_min, self.c2_units_max + 1):
+        top = self.safe_units_max()
+        for units in range(self.c2_units_min, top + 1):
             drawn = self.q_drawn(units)
             low = max(self.lag_factor * math.sqrt((units - 0.5) / self.c1_units), drawn / (1 + self.q_tolerance))
             high = self.lag_factor * math.sqrt((units + 0.5) / self.c1_units)
+            if units == top:
+                high = min(high, self.q_safe_max())
             if self.q_tolerance < 1:
                 high = min(high, drawn / (1 - self.q_tolerance))
             if pieces and low <= pieces[-1][1]:
@@ -67,6 +92,7 @@ class Section:
     unit_pf: float
     c1_pf: float
     c2_pf: float
+    safe_ratio: float
 
     def write_netlist(self, outdir):
         """Export the section schematic to OUTDIR with this section's C2 unit count and return its path."""
@@ -146,16 +172,25 @@ def section_table(kit):
             raise SectionError(f"kit {kit.name}: [section] {key} = {values[key]} must be positive")
     if values["q_tolerance"] < 0:
         raise SectionError(f"kit {kit.name}: [section] q_tolerance = {values['q_tolerance']} must not be negative")
+    if values["safe_ratio"] < 1:
+        raise SectionError(f"kit {kit.name}: [section] safe_ratio = {values['safe_ratio']} must be at least 1")
     if values["c2_units_min"] > values["c2_units_max"]:
         raise SectionError(f"kit {kit.name}: [section] c2_units_min {values['c2_units_min']} exceeds c2_units_max {values['c2_units_max']}")
-    return Table(kit=kit.name, **values)
+    table = Table(kit=kit.name, **values)
+    if not table.c2_units_min <= table.default_units() <= table.c2_units_max:
+        raise SectionError(f"kit {kit.name}: [section] the default q {DEFAULT_Q:g} draws {table.default_units()} C2 units, "
+                           f"outside {table.c2_units_min} to {table.c2_units_max}, so its safe_ratio has no section")
+    return table
 
 
-def sos_lowpass(kit, cap="mim", q=1.0):
+def sos_lowpass(kit, cap="mim", q=DEFAULT_Q):
     """Map a requested Q onto the section's capacitor unit counts on KIT.
 
     q is the Q of an ideal second-order low-pass with the same peak gain at equal bias. The OTA's own lag
-    raises the section's Q above sqrt(C2 / C1), by the kit's measured lag factor.
+    raises the section's Q above sqrt(C2 / C1), by the kit's measured lag factor. Above the default q the
+    section's safe bias ratio IB1 / IB2 is the kit's, measured at the default, times the square of the
+    default's drawn q over this one's, and below it the kit's. A q whose safe ratio would fall below 1 is
+    refused.
     """
     kit = kit if isinstance(kit, Kit) else Kit(kit)
     table = section_table(kit)
@@ -186,6 +221,14 @@ def sos_lowpass(kit, cap="mim", q=1.0):
                      f"and {table.q_drawn(below + 1):.4g} ({below + 1} C2 units)")
         raise SectionError(f"q {q:g} lies {where}, more than {table.q_tolerance:.0%} from a drawn q; {table.reach()}")
 
+    # Check the safe bias ratio
+    safe_ratio = table.safe_ratio_at(c2_units)
+    if safe_ratio < 1:
+        raise SectionError(
+            f"q {q:g} draws {c2_units} C2 units (q {q_drawn:.4g}), whose safe bias ratio IB1 / IB2 would be "
+            f"{safe_ratio:.3g}, below 1: the kit's safe ratio {table.safe_ratio:g} holds at {table.default_units()} "
+            f"units, so q may not exceed {table.q_safe_max():.4g}, the Q that section reaches there; {table.reach()}")
+
     return Section(
         kit=kit.name,
         cap=cap,
@@ -196,4 +239,5 @@ def sos_lowpass(kit, cap="mim", q=1.0):
         unit_pf=table.unit_pf,
         c1_pf=table.c1_units * table.unit_pf,
         c2_pf=c2_units * table.unit_pf,
+        safe_ratio=safe_ratio,
     )
