@@ -39,18 +39,22 @@ Findings
      - Ib / gm near 0.6 V with 130 um2 mirrors gives 20 mV of offset at 3 sigma on sky130A.
      - The diodes, the output mirrors and the PMOS mirror have 320 um2 of gate per device, and the pair 320 um2
        per side. Only OTA1 reaches VOUT at DC.
-     - The ``ota_transfer`` bench reports Ib / gm per corner (see the OTA datasheet). The offset row and
-       ``make mc-long`` come with the section, step 2.
-     - Open (step 2)
+     - The ``offset`` bench with the specification's 40 mismatch samples at tt reads a mean of -1.72 mV and a
+       sigma of 4.30 mV, so mean minus 3 sigma is -14.63 mV against 15 mV (``signoff sim
+       signoff/sos_sky130.toml offset --corner tt --samples 40``). ``make mc-long`` with 300 samples reads a
+       mean of -0.83 mV and a sigma of 4.00 mV. The row after extraction comes with the layout, step 3.
+     - Met on the schematic
    * - DR3
      - major
      - The supply reached 196 nA to 274 nA against 200 nA.
      - The output mirror gain is now 1 and not 4 (see the case R2-1 below), and the tail is 8 times the
        reference. The NMOS output cascodes take one more branch of IB for their bias (finding DR10). The
        first OTA drew 102 nA to 122 nA at 1 kHz in the section on the schematic, from
-       ``python3 benches/studies/coupling/run.py``. The present OTA is not measured yet.
-     - The section's op bench and its branch-sum cross-check, step 2.
-     - Open (step 2)
+       ``python3 benches/studies/coupling/run.py``.
+     - The section's ``op`` bench reads 109.3 nA, 111.8 nA and 110.3 nA at tt, ss_cold_low and ff_hot_high
+       (``signoff run signoff/sos_sky130.toml``). ``tests/test_sos_dc.py`` checks that the sum of every VDD
+       branch equals it. The row after extraction comes with the layout, step 3.
+     - Met on the schematic
    * - DR4
      - blocker
      - sg13_lv_nmos passes 12.3 nA at Vgs = 0 at ff and 70 C, more than the 100 Hz branch current.
@@ -62,8 +66,10 @@ Findings
      - vdd_referenced_tail leaves PSRR at 1 kHz near the honest figure at tt, and a trim that cannot reach
        1 kHz voids the run.
      - Bias searches over 0.05 nA to 200 nA, a second fault entry on the peak gain.
-     - The two fault entries and a three-corner run of the patched schematic, step 2.
-     - Open (step 2)
+     - The entries ``vdd_referenced_tail_psrr`` and ``vdd_referenced_tail_peak`` in
+       ``signoff/sos_sky130.toml``. The three-corner run is recorded under "Fault runs" below. Both entries
+       are caught, the first at every corner.
+     - Met
    * - DR6
      - major
      - narrow_write_access is hidden when its build recharacterises Liberty.
@@ -118,15 +124,27 @@ Findings
    * - DR12
      - major
      - With the lag, a bias ratio IB1 / IB2 near 5 makes the section oscillate.
-     - Not built yet. The damping term C1 gm2 - gm1 Clag2 - gm2 Clag1 is written out in the section's
-       datasheet. The ratio bench, the ring-down row and the refusal in ``blocks.sos_lowpass`` follow.
-     - The project's row ``ring_down``, written in ``signoff/sos_sky130.toml`` and listed in
-       ``signoff/pending``, step 2.
-     - Open (step 2)
+     - The ratio bench measures the peak against IB1 / IB2 at 100 Hz and 10 kHz. On the schematic the peak
+       reaches 6 dB at a ratio of 2.10 to 2.27 at the 10 kHz end and 2.80 to 3.03 at the 100 Hz end. In an
+       uncommitted transient run at tt and 10 kHz the step response still decays at 7 and grows at 8. The
+       kit's safe ratio is 1.5, where the worst peak is 3.76 dB at ff_hot_high. ``blocks.sos_lowpass`` gives
+       each section its safe ratio and refuses a q above 1.203, whose safe ratio would fall below 1. The
+       section's datasheet states both.
+     - The project's rows ``safe_ratio_peak`` (at most 4.5 dB) and ``ring_down`` from the ratio bench, met on
+       the schematic at every locked corner (``signoff run signoff/sos_sky130.toml``). At the safe ratio the
+       tenth period lies under the post script's 1 uV floor, so ring_down shows stability and no more. The
+       rows after extraction come with the layout, step 3.
+     - Met on the schematic
    * - DR13
      - major
      - A Verilog-A model without the lag cannot match the extracted Q or f0.
-     - Not built yet. The model will carry gm - s Clag and the well capacitance from the admittance bench.
+     - The ``admittance`` bench fits gm, Clag and the well-input capacitance Cin of one OTA at the bias for
+       100 Hz, 1 kHz and 10 kHz (``signoff sim signoff/sos_sky130.toml admittance --schematic``). Cin is as
+       large as Clag, 0.55 pF to 0.62 pF at 1 kHz on the schematic, and VOUT carries two of them. In a
+       comparison made with uncommitted scripts, a model of gm and Clag alone put f0 25 % to 31 % high. With
+       Cin on each input and the corner's MIM capacitance it found f0 within 0.3 % and q 1 % to 2 % low,
+       because Clag also rises with frequency. The Verilog-A model needs Cin, the output capacitance and a
+       frequency-dependent lag.
      - The Verilog-A check, step 5.
      - Open (step 5)
    * - DR14
@@ -135,8 +153,10 @@ Findings
        gate-to-well capacitance.
      - The peak itself is held at both ends of the tuning range (DR11), and ``blocks.sos_lowpass`` takes the
        capacitor ratio from the measured lag instead of a coupling rule.
-     - The peak rows of DR11. The admittance bench that reports Clag / C1 beside the peak follows, step 2.
-     - Open (step 2)
+     - The peak rows of DR11, and the ``admittance`` bench, whose Clag / C1 the section's datasheet gives
+       beside the peak at each end of the tuning range. On the schematic Clag / C1 is 0.09 to 0.10 at 100 Hz, 0.10 to
+       0.12 at 1 kHz and 0.13 to 0.16 at 10 kHz over the locked corners.
+     - Met on the schematic
 
 Noted without a failing case
 ----------------------------
@@ -150,9 +170,9 @@ Noted without a failing case
      - Status
    * - The thesis's schematic peaked 2 dB to 3 dB above 1.25 dB from well-to-drain coupling (Neuromorphic
        Cochlear Implant, Chapter 2, section 2.7.1).
-     - The coupling study measures it on this OTA (case R2-1). The ac bench reports the coupling beside the
-       peak, step 2.
-     - Open (step 2)
+     - The coupling study measures it on this OTA (case R2-1). The section's datasheet gives the admittance
+       bench's Clag / C1 beside the ac bench's peak at 100 Hz, 1 kHz and 10 kHz.
+     - Met on the schematic
    * - The ideal equal-bias peak is 1.2494 dB.
      - ``tests/test_ideal_peak.py`` derives it from the transfer function, finds it again by a numeric
        maximum, and compares both with an ngspice run of two ideal transconductors, within 0.01 dB.
@@ -205,3 +225,53 @@ Second reading of the plan
        and ``regfile_sg13g2:*`` rows of ``signoff/pending``.
      - The pattern bench, step 6.
      - Open (step 6)
+
+Fault runs
+----------
+
+Each section fault was run on its patched schematic at the three locked corners before its entry was written.
+The patch was applied to a clone of the project, the section netlist was rebuilt with ``python3 -m
+echolattice.netlist sos_lowpass --kit sky130A --out build/sky130A/sos_lowpass`` as the fault's build does, and
+the ``ac`` and ``psrr`` benches ran with ``signoff sim signoff/sos_sky130.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 32 32
+
+   * - Fault
+     - Corner
+     - ``ac``: trim and peak_db
+     - ``psrr``: psrr_1k_db
+   * - halve_capacitor
+     - tt
+     - 1000.4 Hz at 2.59 nA, 4.80 dB, caught
+     - not run
+   * - halve_capacitor
+     - ss_cold_low
+     - 1000.5 Hz at 2.65 nA, 4.61 dB, caught
+     - not run
+   * - halve_capacitor
+     - ff_hot_high
+     - 1000.3 Hz at 2.62 nA, 4.99 dB, caught
+     - not run
+   * - vdd_referenced_tail
+     - tt
+     - 1003.7 Hz at 3.53 nA, 1.21 dB, not caught
+     - 18.3 dB, caught
+   * - vdd_referenced_tail
+     - ss_cold_low
+     - the trim stops at 200 nA with f0 at 185 Hz, 99 dB printed, caught
+     - trim failed, -99 dB printed, caught
+   * - vdd_referenced_tail
+     - ff_hot_high
+     - the phase never crosses -90 degrees, 99 dB printed, caught
+     - trim failed, -99 dB printed, caught
+
+In the vdd_referenced_tail patch two stacked NMOS diodes (W 1.05 um, L 2 um) under OTA1's own PMOS bias diode
+set OTA1's tail gate, and the IB1 pin keeps a PMOS diode of its own as the sink's load. An operating point of
+one OTA on that divider, run with the plain tt, ss and ff model sections in an uncommitted deck, gave 3.60 nA,
+0.198 nA and 51.8 nA. The divider therefore starves OTA1 18 times at ss_cold_low and floods it 14 times at
+ff_hot_high, and the equal-bias trim, which now moves only OTA2, cannot reach 1 kHz there. Finding DR5 expected
+psrr_1k to stay near the honest figure at tt. It reads 18.3 dB instead, 33 dB below the honest 51.3 dB. The
+cause was not analysed further. The entry ``vdd_referenced_tail_peak`` is caught only at the two extreme
+corners, through the failed trim, and ``vdd_referenced_tail_psrr`` at every corner.

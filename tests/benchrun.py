@@ -1,8 +1,10 @@
 """Bench runs through run.sh for the tests"""
 
+import importlib.util
 import math
 import os
 import re
+import sys
 import shutil
 import subprocess
 from pathlib import Path
@@ -59,3 +61,38 @@ def figures(result, names):
             pytest.fail(f"the bench printed {name} = {found[0]}")
     print("  " + ", ".join(f"{name} {value:.6g}" for name, value in values.items()), flush=True)
     return values
+
+
+def load_module(path):
+    """Import a bench script by its path, with its folder on the path for the modules it imports."""
+    sys.path.insert(0, str(Path(path).parent))
+    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fixture_parameters(path, names=()):
+    """The values of a fixture's single .param line, which must set every one of NAMES."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.lower().startswith(".param")]
+    assert len(lines) == 1, f"{Path(path).name} has {len(lines)} .param lines, expected one"
+    values = {name: spice_number(value) for name, value in re.findall(r"(\w+)=(\S+)", lines[0])}
+    for name in names:
+        assert name in values, f"{Path(path).name} does not set {name}"
+    return values
+
+
+def with_values(text, name, values):
+    """TEXT with each named parameter set to its new value, each set exactly once."""
+    for key, value in values.items():
+        text, count = re.subn(rf"\b{key}=\S+", f"{key}={value:.9e}", text)
+        assert count == 1, f"{name} sets {key} {count} times"
+    return text
+
+
+def variant(path, folder, **values):
+    """Copy a fixture into FOLDER with some of its .param values changed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / Path(path).name
+    copy.write_text(with_values(Path(path).read_text(), Path(path).name, values))
+    return copy

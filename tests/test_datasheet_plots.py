@@ -1,21 +1,15 @@
 """Readers of the datasheet plots"""
 
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy
 import pytest
 
+from benchrun import load_module
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet_plots"
-
-
-def load_module(path):
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 PLOTS = load_module(ROOT / "benches" / "sos" / "datasheet_plots.py")

@@ -49,6 +49,8 @@ A configuration also fails CI when signoff exits with a non-zero code, when its 
 | `make ota KIT=sky130A` | the wide-linear-range OTA on one kit, in `build/KIT/wlr_ota/` |
 | `make sos KIT=sky130A` | the second-order section's schematic netlist on one kit, in `build/KIT/sos_lowpass/` (its layout is not drawn yet) |
 | `make ota-char` | the OTA's transfer, operating-point and coupling benches on its extracted netlist at every locked corner |
+| `make mc-long` | the section's offset bench over 300 mismatch samples at tt, with their mean and sigma (not run in CI) |
+| `make datasheet-plots` | the section datasheet's Bode, THD and offset plots in `doc/figures/`, from fresh ac and thd runs and the samples of `make mc-long` (installs matplotlib into `.venv`) |
 | `make signoff` | `make all`, then `signoff run` on every configuration |
 | `make test` | the unit tests, which fail when no test runs |
 | `make clean` | removes `build/` and keeps `.venv` |
