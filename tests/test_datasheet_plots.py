@@ -36,15 +36,15 @@ def test_bad_ac_files_fail(name, message):
 
 def test_search_points_in_amplitude_order():
     print("reading the amplitude search of a thd run")
-    points = PLOTS.search_points(CASES / "thd_good.log")
+    points = PLOTS.search_points(CASES / "thd_good.txt")
     assert [amplitude for amplitude, _ in points] == [10.0, 20.0, 113.137, 160.0]
     assert points[-1][1] == 1.07928
 
 
 @pytest.mark.parametrize("name, message", [
-    ("thd_garbled.log", "cannot read"),
-    ("thd_two_runs.log", "2 valid search runs"),
-    ("thd_absent.log", "missing"),
+    ("thd_garbled.txt", "cannot read"),
+    ("thd_two_runs.txt", "2 valid search runs"),
+    ("thd_absent.txt", "missing"),
 ])
 def test_bad_search_logs_fail(name, message):
     print(f"reading {name}, which must fail")
