@@ -22,6 +22,9 @@ NMOS_UPPER = ("XBU1", "XBU2", "XNC1", "XNC2", "XNB")
 PAIR = ("XMA", "XMB")
 PMOS_ROWS = ("XPB1", "XPB2", "XPR1", "XPR2", "XPT1", "XPT2", "XPM1", "XPC1", "XPM2", "XPC2")
 
+# Nets that sit a fixed gate voltage below VDD and so carry its ripple
+SUPPLY_FOLLOWERS = ("IB", "NB", "NR", "NT", "PG", "PM1", "PM2")
+
 
 def _kind(model):
     return "pmos" if "pfet" in model else "nmos"
@@ -75,8 +78,11 @@ def _pair_rows(kit, library, sizes):
     return placement.rows
 
 
-def build(kit, netlist, outdir, devices_root="build/devices"):
-    """Draw the OTA from the sizes in its schematic netlist and write GDS."""
+def draw(kit, netlist, library):
+    """Draw the OTA from the sizes in its schematic netlist into a new layout.
+
+    Returns the layout, the OTA's cell and its floorplan.
+    """
     if kit.name != "sky130A":
         raise ValueError(f"the OTA layout is drawn for sky130A only so far, not {kit.name}")
     sizes = read_sizes(netlist)
@@ -86,7 +92,6 @@ def build(kit, netlist, outdir, devices_root="build/devices"):
     extra = sorted(set(sizes) - set(NMOS_MIRRORS + NMOS_UPPER + PAIR + PMOS_ROWS))
     if extra:
         raise ValueError(f"{netlist} has instances the floorplan does not place: {', '.join(extra)}")
-    library = DeviceLibrary(kit, devices_root)
     rails = {"VDD": "VDD", "VSS": "VSS"}
 
     # Request every device, then draw them in one Magic run
@@ -111,8 +116,13 @@ def build(kit, netlist, outdir, devices_root="build/devices"):
     layout = new_layout()
     cell = layout.create_cell(NAME)
     canvas = Canvas(kit, layout, cell)
-    plan = assemble(kit, layout, canvas, rows, rings, PORTS)
+    plan = assemble(kit, layout, canvas, rows, rings, PORTS, followers=SUPPLY_FOLLOWERS)
+    return layout, cell, plan
 
+
+def build(kit, netlist, outdir, devices_root="build/devices"):
+    """Draw the OTA from the sizes in its schematic netlist and write GDS."""
+    layout, _, plan = draw(kit, netlist, DeviceLibrary(kit, devices_root))
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     gds = outdir / f"{NAME}.gds"

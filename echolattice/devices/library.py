@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from echolattice.devices.terminals import find_terminals
+from echolattice.devices.terminals import find_plates, find_terminals
 
 MAGIC_TIMEOUT_S = 600
 
@@ -101,6 +101,21 @@ class DeviceLibrary:
         self.pending[cell] = (kind, params)
         return cell
 
+    def mim(self, w, l):
+        """Request one MIM capacitor unit of w by l um, with its top plate brought up to the metal above."""
+        model = self.kit.device_name("cap")
+        limits = self.kit.limits.get("cap", {})
+        for name, value in (("width", w), ("length", l)):
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+                raise DeviceError(f"{model}: {name} must be a positive number of um, got {value!r}")
+            if not limits.get("side_min", 0) <= value <= limits.get("side_max", float("inf")):
+                raise DeviceError(f"{model}: {name} {value} um lies outside the kit's {limits['side_min']} um to {limits['side_max']} um")
+        params = {"model": model, "w": self.kit.snap(w), "l": self.kit.snap(l), "nx": 1, "ny": 1}
+        key = hashlib.sha1(json.dumps(params, sort_keys=True).encode()).hexdigest()[:10]
+        cell = f"mim_w{_tag(params['w'])}_l{_tag(params['l'])}_{key}"
+        self.pending[cell] = ("cap", params)
+        return cell
+
     def build(self):
         """Generate every requested device not yet cached, in one Magic process."""
         self.root.mkdir(parents=True, exist_ok=True)
@@ -125,7 +140,10 @@ class DeviceLibrary:
         if top is None:
             raise DeviceError(f"{path} holds no cell {cell}")
         box = top.dbbox()
-        terminals = find_terminals(self.kit, layout, top, kind)
+        if kind == "cap":
+            terminals = find_plates(self.kit, layout, top)
+        else:
+            terminals = find_terminals(self.kit, layout, top, kind)
         return Device(self.kit, kind, params, cell, path, (box.left, box.bottom, box.right, box.top), terminals)
 
     def _run_magic(self, missing):
@@ -134,7 +152,7 @@ class DeviceLibrary:
         lines = []
         for cell, (kind, params) in missing.items():
             proc = f"sky130::{params['model']}"
-            values = f"w {params['w']} l {params['l']} nf {params['nf']} guard {params['guard']} topc {params['topc']}"
+            values = " ".join(f"{key} {value}" for key, value in params.items() if key != "model")
             lines += [
                 f"# Draw {cell}",
                 f"set p [dict merge [{proc}_defaults] {{{values}}}]",

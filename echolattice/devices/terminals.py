@@ -105,3 +105,31 @@ def find_terminals(kit, layout, cell, kind):
     terminals["fingers"] = fingers
     terminals["channel"] = [p.bbox().to_dtype(dbu) for p in channel.each()]
     return terminals
+
+
+def find_plates(kit, layout, cell):
+    """Find the plates of one MIM capacitor cell from its geometry.
+
+    The dielectric is the capm rectangle, the top plate is the metal above that
+    covers it, and the bottom plate is the metal below. Metal above that does not
+    touch the dielectric reaches the bottom plate through vias. Boxes are in um.
+    """
+    dbu = layout.dbu
+    capm = _region(layout, cell, kit, "capm")
+    below = _region(layout, cell, kit, "met3")
+    above = _region(layout, cell, kit, "met4")
+    dielectric = list(capm.each())
+    if len(dielectric) != 1 or not dielectric[0].is_box():
+        raise TerminalError(f"cell {cell.name} has {len(dielectric)} capm shapes, a MIM unit has one rectangle")
+    top = list(above.interacting(capm).each())
+    if len(top) != 1:
+        raise TerminalError(f"cell {cell.name}: {len(top)} top plate shapes over the dielectric, expected one")
+    plate = list(below.interacting(capm).each())
+    if len(plate) != 1 or not (capm - below).is_empty():
+        raise TerminalError(f"cell {cell.name}: the bottom plate does not cover the dielectric")
+    return {
+        "dielectric": dielectric[0].bbox().to_dtype(dbu),
+        "top": top[0].bbox().to_dtype(dbu),
+        "bottom": plate[0].bbox().to_dtype(dbu),
+        "bottom_strap": [p.bbox().to_dtype(dbu) for p in above.not_interacting(capm).each()],
+    }

@@ -55,6 +55,15 @@ class Canvas:
         self.square("met2", x, y, size + 2 * rules["met2_enclose_via2"])
         self.square("met3", x, y, max(size + 2 * rules["met3_enclose_via2"], rules["met3_width"]))
 
+    def via3(self, x, y):
+        """met3 to met4 via with pads of at least the metals' minimum area."""
+        rules = self.kit.rules
+        size = rules["via3_size"]
+        self.square("via3", x, y, size)
+        for metal in ("met3", "met4"):
+            side = max(size + 2 * rules[f"{metal}_enclose_via3"], rules[f"{metal}_width"], rules[f"{metal}_min_area"] ** 0.5)
+            self.square(metal, x, y, self.kit.snap(side + self.kit.grid))
+
     def label(self, key, text, x, y):
         self.cell.shapes(self.layer(key)).insert(db.Text(text, db.Trans(db.Point(self.to_dbu(x), self.to_dbu(y)))))
 
