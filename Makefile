@@ -9,7 +9,7 @@ INSTALLED = $(VENV)/.installed
 OTA_KITS = sky130A
 SOS_KITS = sky130A
 
-.PHONY: all ota sos ota-char mc-long datasheet-plots test signoff clean venv
+.PHONY: all ota sos views ota-char mc-long datasheet-plots layout-picture test signoff clean venv
 
 all: $(addprefix ota-,$(OTA_KITS)) $(addprefix sos-,$(SOS_KITS))
 
@@ -18,11 +18,20 @@ ota: ota-$(KIT)
 ota-%: venv
 	$(PYTHON) -m echolattice build ota --kit $*
 
-# Export the section netlist; its layout is not drawn yet
+# Export the section netlists and draw its layout and LEF
 sos: sos-$(KIT)
 
 sos-%: venv
 	$(PYTHON) -m echolattice build sos --kit $*
+
+# Copy the built LEF into lef/, which signoff compares with the next build
+views: sos-sky130A
+	mkdir -p lef
+	cp build/sky130A/sos_lowpass/sos_lowpass.lef lef/sos_lowpass.lef
+
+# Draw the section datasheet's picture of the layout
+layout-picture: sos-sky130A
+	$(PYTHON) scripts/layout_picture.py build/sky130A/sos_lowpass/sos_lowpass.gds doc/figures/sos_layout.png
 
 # Create the virtual environment
 # Keep the system site packages so that the installed klayout and numpy stay in use.

@@ -83,11 +83,19 @@ and the PMOS rows in an n-tap ring that fills its inside with n-well. Dummies at
 terminals on the off rail. Routing runs on metal3 tracks between the rows, metal2 stubs and metal2 risers at the
 right edge, where every port is labelled on metal2.
 
+The nets that sit a fixed gate voltage below VDD carry its ripple: IB, NB, NR and NT on the reference and tail
+side, and PG, PM1 and PM2 in the PMOS output mirror. Capacitance from such a net into any other node injects
+the ripple there, so the layout keeps them apart. In each channel the followers run together between two VDD
+tracks, and a VSS track parts VDD from the other signals. Their risers form one group next to the VDD riser,
+over an n-well tied to VDD, and where followers cross the p-tap ring's inside they run over an n-well strip of
+their own. The section's supply rejection after extraction depends on this order (see the supply-rejection
+study, section After extraction).
+
 =====================  ===================  ==============================================
 Figure                 Value                Run
 =====================  ===================  ==============================================
-Size                   169.0 um x 145.7 um  ``make ota KIT=sky130A``
-Area                   24614 um2            ``signoff run signoff/sos_sky130.toml``
+Size                   169.0 um x 154.7 um  ``make ota KIT=sky130A``
+Area                   26135 um2            ``signoff run signoff/sos_sky130.toml``
 DRC, LVS, extraction   clean                ``signoff run signoff/sos_sky130.toml``
 Guard rings            2 closed rings       ``python3 -m echolattice.check.enclosure --all-guarded``
 =====================  ===================  ==============================================

@@ -44,14 +44,40 @@ def build_section(kit, root):
           f"C1 {section.c1_units} units ({section.c1_pf:g} pF), C2 {section.c2_units} units ({section.c2_pf:g} pF)", flush=True)
 
     # Export the OTA and the section netlists
-    print(f"build: exporting {BLOCKS['ota']} schematic for {kit.name}", flush=True)
-    export(kit, BLOCKS["ota"], Path(root) / kit.name / BLOCKS["ota"])
+    ota = BLOCKS["ota"]
+    print(f"build: exporting {ota} schematic for {kit.name}", flush=True)
+    export(kit, ota, Path(root) / kit.name / ota)
     print(f"build: exporting {name} schematic for {kit.name}", flush=True)
-    netlist = section.write_netlist(Path(root) / kit.name / name)
+    section.write_netlist(Path(root) / kit.name / name)
+    return draw_section(kit, root)
 
-    print(f"build: wrote {netlist}", flush=True)
-    print(f"build: the {name} layout is not drawn yet, so no GDS is written", flush=True)
-    return netlist
+
+def draw_section(kit, root):
+    from echolattice.blocks.sos_lowpass import build_layout
+
+    # Draw the layout from the netlists as written
+    name = BLOCKS["sos"]
+    outdir = Path(root) / kit.name / name
+    netlist = outdir / f"{name}.spice"
+    ota_netlist = Path(root) / kit.name / BLOCKS["ota"] / f"{BLOCKS['ota']}.spice"
+    for path in (netlist, ota_netlist):
+        if not path.is_file():
+            raise OSError(f"{path} does not exist; run the build of the section first")
+    print(f"build: drawing {name} layout from {netlist} and {ota_netlist}", flush=True)
+    gds, plan = build_layout(kit, netlist, ota_netlist, outdir, devices_root=Path(root) / "devices")
+    left, bottom, right, top = plan.bbox
+    print(f"build: C1 {plan.c1_units} units and C2 {plan.c2_units} units in {plan.rows} rows, columns {plan.columns}, "
+          f"centroids {plan.centroid_offset_um:.2f} um apart", flush=True)
+    print(f"build: wrote {gds} ({right - left:.1f} um x {top - bottom:.1f} um, {plan.area_um2:.0f} um2)", flush=True)
+
+    # Write the abstract
+    from echolattice.blocks.sos_lowpass import section_elements
+    from echolattice.views import write_lef
+
+    ports, _ = section_elements(netlist)
+    lef = write_lef(kit, gds, name, outdir, ports)
+    print(f"build: wrote {lef} with pins {' '.join(ports)}", flush=True)
+    return gds
 
 
 def main(argv=None):
@@ -61,12 +87,18 @@ def main(argv=None):
     build_parser.add_argument("block", choices=sorted(BLOCKS))
     build_parser.add_argument("--kit", required=True)
     build_parser.add_argument("--root", default="build")
+    draw_parser = commands.add_parser("draw", help="draw a block's layout from the netlists already in the build folder")
+    draw_parser.add_argument("block", choices=["sos"])
+    draw_parser.add_argument("--kit", required=True)
+    draw_parser.add_argument("--root", default="build")
     args = parser.parse_args(argv)
     from echolattice.netlist import NetlistError
 
     try:
         if args.command == "build":
             build(args.block, args.kit, args.root)
+        elif args.command == "draw":
+            draw_section(Kit(args.kit), args.root)
     except (KitError, NetlistError, ValueError, OSError) as error:
         print(f"echolattice: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "sos"
 THD = BENCHES / "thd.sp"
 NOISE = BENCHES / "noise.sp"
-SECTION = ROOT / "build" / "sky130A" / "sos_lowpass" / "sos_lowpass.spice"
 CASES = Path(__file__).parent / "cases"
 CUBIC = CASES / "sos_cubic.spice"
 CUBIC_DOUBLE = CASES / "sos_cubic_double.spice"
@@ -117,8 +116,8 @@ def test_deck_counts_its_window(deck):
 
 # Distortion of the section
 
-def test_thd_matches_numpy_on_section(tmp_path):
-    values = figures(run_bench(THD, SECTION, tmp_path), THD_FIGURES)
+def test_thd_matches_numpy_on_section(tmp_path, section_build):
+    values = figures(run_bench(THD, section_build / "sos_lowpass.spice", tmp_path), THD_FIGURES)
     time, vout, vin = read_wave(tmp_path)
     periods = int(deck_setting(THD, "window_periods"))
     harmonics = int(deck_setting(THD, "harmonics"))

@@ -235,17 +235,16 @@ def run(*arguments):
                           capture_output=True, text=True, timeout=600)
 
 
-def test_build_sos_writes_netlists(tmp_path):
-    result = run("build", "sos", "--kit", "sky130A", "--root", str(tmp_path))
-    assert result.returncode == 0, result.stdout + result.stderr
-    folder = tmp_path / "sky130A" / "sos_lowpass"
-    text = (folder / "sos_lowpass.spice").read_text()
+def test_build_sos_writes_netlists_layout_and_lef(section_build):
+    print(f"reading the section build in {section_build}")
+    text = (section_build / "sos_lowpass.spice").read_text()
     assert ".subckt sos_lowpass VDD VSS VIN VOUT IB1 IB2" in text
     assert ".subckt wlr_ota VDD VSS INP INN OUT IB" in text
     assert cap_line(text, "C2").endswith("MF=11 m=11")
-    assert (tmp_path / "sky130A" / "wlr_ota" / "wlr_ota.spice").is_file()
-    assert not list(tmp_path.rglob("*.gds"))
-    assert "layout is not drawn yet" in result.stdout
+    assert (section_build.parent / "wlr_ota" / "wlr_ota.spice").is_file()
+    assert (section_build / "sos_lowpass.gds").is_file()
+    assert "MACRO sos_lowpass" in (section_build / "sos_lowpass.lef").read_text()
+    assert "C1 20 units and C2 11 units" in (section_build / "build.out").read_text()
 
 
 def test_build_sos_on_uncharacterised_kit_fails(tmp_path):

@@ -241,3 +241,306 @@ def sos_lowpass(kit, cap="mim", q=DEFAULT_Q):
         c2_pf=c2_units * table.unit_pf,
         safe_ratio=safe_ratio,
     )
+
+
+# Layout
+
+OTA_CELL = "wlr_ota"
+OTA_GAP = 2.0
+CHANNEL_CLEAR = 1.0
+TRACK_WIDTH = 0.5
+TRACK_PITCH = 1.2
+RISER_WIDTH = 0.3
+BUNDLE_CLEAR = 1.0
+SHIELD_OVERHANG = 2.0
+LEAD_CLEAR = 1.5
+LEAD_WIDTH = 1.0
+PIN_LENGTH = 1.0
+EDGE_MARGIN = 1.0
+LABEL_LAYERS = ("met1_label", "met2_label", "met3_label", "met1_pin", "met2_pin", "met3_pin")
+
+
+@dataclass
+class Element:
+    name: str
+    nets: list
+    cell: str
+    parameters: dict
+
+
+@dataclass
+class SectionLayout:
+    """What the section's layout drew, in um."""
+
+    bbox: tuple
+    c1_units: int
+    c2_units: int
+    rows: int
+    columns: str
+    centroid_offset_um: float
+    pins: dict
+
+    @property
+    def area_um2(self):
+        left, bottom, right, top = self.bbox
+        return (right - left) * (top - bottom)
+
+
+def section_elements(netlist):
+    """The elements of the section's own subcircuit, with its port list."""
+    from echolattice.netlist import TOKEN, NetlistError, logical_lines
+
+    ports = None
+    elements = {}
+    for number, line in logical_lines(Path(netlist).read_text()):
+        words = TOKEN.findall(line)
+        if not words or line.startswith("*"):
+            continue
+        lower = words[0].lower()
+        if lower == ".subckt":
+            if ports is not None:
+                raise NetlistError(f"{netlist} line {number}: a second .subckt before {NAME} ends")
+            if words[1] != NAME:
+                raise NetlistError(f"{netlist} line {number}: the first subcircuit is {words[1]}, not {NAME}")
+            ports = words[2:]
+            continue
+        if lower == ".ends":
+            break
+        if ports is None:
+            continue
+        if lower[0] != "x":
+            raise NetlistError(f"{netlist} line {number}: {NAME} may hold only subcircuit instances, found {words[0]}")
+        nets = [w for w in words[1:] if "=" not in w]
+        parameters = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        elements[words[0].lower()] = Element(words[0], nets[:-1], nets[-1], parameters)
+    if ports is None:
+        raise NetlistError(f"{netlist}: no {NAME} subcircuit")
+    return ports, elements
+
+
+def _section_nets(netlist, side):
+    """Check the section's elements and return its ports, the OTAs' pin nets and the capacitors."""
+    from echolattice.blocks import wlr_ota
+    from echolattice.netlist import NetlistError
+
+    ports, elements = section_elements(netlist)
+    otas = {name: element for name, element in elements.items() if element.cell == OTA_CELL}
+    caps = {name: element for name, element in elements.items() if element.name.upper() in ("XC1", "XC2")}
+    extra = sorted(set(elements) - set(otas) - set(caps))
+    if extra:
+        raise NetlistError(f"{netlist}: the section's floorplan places OTAs x1 and x2 and capacitors C1 and C2, "
+                           f"not {', '.join(extra)}")
+    if sorted(otas) != ["x1", "x2"]:
+        missing = sorted({"x1", "x2"} - set(otas))
+        raise NetlistError(f"{netlist}: the section's floorplan needs OTAs x1 and x2 of {OTA_CELL}, "
+                           f"and {', '.join(missing) or ', '.join(sorted(otas))} is missing or another cell")
+    for name, element in otas.items():
+        if len(element.nets) != len(wlr_ota.PORTS):
+            raise NetlistError(f"{netlist}: {name} has {len(element.nets)} nets, the OTA has {len(wlr_ota.PORTS)} ports")
+    if len(caps) != 2:
+        raise NetlistError(f"{netlist}: the section needs capacitors C1 and C2, found {', '.join(sorted(caps)) or 'none'}")
+    c1, c2 = caps["xc1"], caps["xc2"]
+    if c1.nets[1] != c2.nets[1]:
+        raise NetlistError(f"{netlist}: C1 and C2 have different bottom plates, {c1.nets[1]} and {c2.nets[1]}")
+    pins = {name: dict(zip(wlr_ota.PORTS, element.nets)) for name, element in otas.items()}
+    counts = (_cap_units(netlist, "C1", side), _cap_units(netlist, "C2", side))
+    return ports, pins, (c1.nets[0], c2.nets[0], c1.nets[1]), counts
+
+
+def _strip_labels(kit, layout, cell, prefix):
+    """Remove port labels and pin shapes from an OTA copy and give its ring labels a prefix."""
+    import klayout.db as db
+
+    for key in LABEL_LAYERS:
+        index = layout.find_layer(*kit.layer(key))
+        if index is not None:
+            cell.shapes(index).clear()
+    index = layout.find_layer(*kit.layer("text"))
+    if index is None:
+        return
+    shapes = cell.shapes(index)
+    for shape in list(shapes.each()):
+        if shape.is_text() and shape.text_string.startswith("guard:"):
+            text = shape.text
+            shapes.erase(shape)
+            shapes.insert(db.Text(text.string.replace("guard:", f"guard:{prefix}_", 1), text.trans))
+
+
+def _ota_pins(kit, layout, cell):
+    """Port label positions of the OTA cell, in um."""
+    index = layout.find_layer(*kit.layer("met2_label"))
+    pins = {}
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            position = shape.text.trans.disp
+            pins[shape.text_string] = (position.x * layout.dbu, position.y * layout.dbu)
+    return pins
+
+
+def draw(kit, netlist, ota_netlist, library, rows=None):
+    """Draw the section from its schematic netlist and the OTA's, and return the layout and its plan.
+
+    The two OTAs sit side by side, the second mirrored so that their pins meet in
+    the middle of the top edge. Above them a channel carries the supply, input and
+    bias nets on metal3 tracks to the block's edges and V1 and VOUT in a shielded
+    route. C1 and C2 sit over the channel as one common-centroid array.
+    """
+    import klayout.db as db
+
+    from echolattice.blocks import wlr_ota
+    from echolattice.prim.capacitors import mim_array
+    from echolattice.prim.draw import Canvas, new_layout
+    from echolattice.prim.route import shielded_route, wire
+
+    table = section_table(kit)
+    ports, ota_nets, (low_net, high_net, plate_net), (c1_units, c2_units) = _section_nets(netlist, table.unit_side_um)
+
+    # Draw the OTA and the capacitor unit
+    unit_cell = library.mim(table.unit_side_um, table.unit_side_um)
+    ota_layout, ota_cell, _ = wlr_ota.draw(kit, ota_netlist, library)
+    unit = library.get(unit_cell)
+    ota_pins = _ota_pins(kit, ota_layout, ota_cell)
+    missing = [port for port in wlr_ota.PORTS if port not in ota_pins]
+    if missing:
+        raise ValueError(f"the OTA layout has no pin label for {', '.join(missing)}")
+    box = ota_cell.dbbox()
+    left, bottom, right, top = box.left, box.bottom, box.right, box.top
+    width, height = right - left, top - bottom
+
+    # Place the two OTAs
+    layout = new_layout()
+    cell = layout.create_cell(NAME)
+    canvas = Canvas(kit, layout, cell)
+    mirror_x = width + OTA_GAP + right
+    places = {}
+    for name, mirrored in (("x1", False), ("x2", True)):
+        copy = layout.create_cell(f"{NAME}_{name}")
+        copy.copy_tree(ota_cell)
+        _strip_labels(kit, layout, copy, name)
+        if mirrored:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(mirror_x, -bottom))
+        else:
+            trans = db.DTrans(db.DVector(-left, -bottom))
+        cell.insert(db.DCellInstArray(copy.cell_index(), trans))
+        for port, (x, y) in ota_pins.items():
+            point = trans * db.DPoint(x, top)
+            places.setdefault(ota_nets[name][port], []).append(kit.snap(point.x))
+    block_right = 2 * width + OTA_GAP
+
+    # Order the channel's tracks
+    # Keep the nets that follow VDD between VDD and the OTAs, and part VDD from the input by the ground.
+    shielded = [high_net, low_net]
+    if plate_net not in places:
+        raise ValueError(f"the capacitors' bottom plate net {plate_net} reaches no OTA pin")
+    supply = ota_nets["x1"]["VDD"]
+    followers = [ota_nets[name][port] for name in ("x2", "x1") for port in wlr_ota.SUPPLY_FOLLOWERS
+                 if port in ota_nets[name]]
+    followers = [net for i, net in enumerate(followers) if net not in followers[:i]]
+    others = [net for net in places if net not in shielded + followers + [supply, plate_net]]
+    low_nets = followers + [supply, plate_net] + others
+    track_y = {}
+    y = height + CHANNEL_CLEAR + TRACK_WIDTH / 2
+    for net in low_nets:
+        track_y[net] = y
+        y += TRACK_PITCH
+    entry_y = y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.55
+
+    # Draw the low tracks with their risers and edge pins
+    pins = {}
+    for net in low_nets:
+        xs = places[net]
+        ends = list(xs)
+        side = None
+        if net in ports:
+            side = "left" if any(ota_nets["x1"][p] == net for p in wlr_ota.PORTS) else "right"
+            ends.append(0.0 if side == "left" else block_right)
+        if net == plate_net:
+            ends += [0.0, block_right]
+        ty = track_y[net]
+        canvas.rect("met3", min(ends), ty - TRACK_WIDTH / 2, max(ends), ty + TRACK_WIDTH / 2)
+        for x in xs:
+            wire(canvas, "met2", x, height - PIN_LENGTH / 2, x, ty, RISER_WIDTH)
+            canvas.via2(x, ty)
+        if side == "left":
+            canvas.pin("met3", net, 0.0, ty - TRACK_WIDTH / 2, PIN_LENGTH, ty + TRACK_WIDTH / 2)
+            pins[net] = ("met3", "left", ty)
+        elif side == "right":
+            canvas.pin("met3", net, block_right - PIN_LENGTH, ty - TRACK_WIDTH / 2, block_right, ty + TRACK_WIDTH / 2)
+            pins[net] = ("met3", "right", ty)
+
+    # Draw the shielded route of V1 and VOUT
+    entries = {net: places.get(net, []) for net in shielded}
+    for net in shielded:
+        if not entries[net]:
+            raise ValueError(f"capacitor net {net} reaches no OTA pin")
+    start = min(min(xs) for xs in entries.values())
+    shield_left = min(min(xs) for xs in places.values()) - SHIELD_OVERHANG
+    high_stop = block_right if high_net in ports else max(entries[high_net])
+    signals = [(high_net, start, high_stop), (low_net, start, max(entries[low_net]))]
+    bundle = shielded_route(kit, canvas, signals, plate_net, shield_left, block_right, entry_y + 0.6)
+    tie_x = bundle.ties[0]
+    wire(canvas, "met2", tie_x, track_y[plate_net], tie_x, bundle.shields[0], RISER_WIDTH)
+    canvas.via2(tie_x, track_y[plate_net])
+    for net in shielded:
+        for x in entries[net]:
+            wire(canvas, "met2", x, height - PIN_LENGTH / 2, x, entry_y, RISER_WIDTH)
+            canvas.via2(x, entry_y)
+            wire(canvas, "met3", x, entry_y, x, bundle.y(net), RISER_WIDTH)
+            canvas.via2(x, bundle.y(net))
+    if high_net in ports:
+        canvas.pin("met2", high_net, block_right - PIN_LENGTH, bundle.y(high_net) - 0.2, block_right, bundle.y(high_net) + 0.2)
+        pins[high_net] = ("met2", "right", bundle.y(high_net))
+    canvas.label("met2_label", low_net, start + 0.5, bundle.y(low_net))
+
+    # Choose the array's rows so that it fits over the two OTAs
+    unit_width = unit.width
+    count = c1_units + c2_units
+    if rows is None:
+        rows = next(r for r in range(1, count + 1) if -(-count // r) * unit_width <= block_right - 2 * (LEAD_CLEAR + LEAD_WIDTH + EDGE_MARGIN))
+
+    # Draw the capacitor array
+    sheet_bottom = bundle.top + BUNDLE_CLEAR + 1.5 + 1.0
+    columns = -(-count // rows)
+    array_left = kit.snap((block_right - columns * unit_width) / 2)
+    array = mim_array(kit, canvas, layout, unit, (low_net, c1_units), (high_net, c2_units), rows, (array_left, sheet_bottom))
+
+    # Join V1 to its bus
+    exit_x = max(entries[low_net])
+    bus_y = (array.low_bus[1] + array.low_bus[3]) / 2
+    bus_left, bus_right = min(array.low_bus[0], exit_x - LEAD_WIDTH / 2), max(array.low_bus[2], exit_x + LEAD_WIDTH / 2)
+    canvas.rect("met4", bus_left, array.low_bus[1], bus_right, array.low_bus[3])
+    wire(canvas, "met3", exit_x, bundle.y(low_net), exit_x, bus_y, RISER_WIDTH)
+    canvas.via3(exit_x, bus_y)
+
+    # Bring VOUT down beside the array
+    lead_x = array.sheet[2] + LEAD_CLEAR + LEAD_WIDTH / 2
+    high_y = (array.high_bus[1] + array.high_bus[3]) / 2
+    canvas.rect("met4", array.high_bus[0], array.high_bus[1], lead_x + LEAD_WIDTH / 2, array.high_bus[3])
+    wire(canvas, "met4", lead_x, bus_y, lead_x, high_y, LEAD_WIDTH)
+    canvas.via3(lead_x, bus_y)
+    wire(canvas, "met3", lead_x, bundle.y(high_net), lead_x, bus_y, RISER_WIDTH)
+    canvas.via2(lead_x, bundle.y(high_net))
+
+    # Tie the bottom plate to the route's top shield
+    strap_x = array.sheet[2] - 3.0
+    wire(canvas, "met3", strap_x, bundle.shields[-1], strap_x, array.sheet[1] + 1.0, RISER_WIDTH)
+    canvas.via2(strap_x, bundle.shields[-1])
+
+    box = cell.dbbox()
+    columns_text = "".join("1" if c.high == 0 else "2" if c.low == 0 else f"[{c.low}+{c.high}]" for c in array.columns)
+    plan = SectionLayout((box.left, box.bottom, box.right, box.top), c1_units, c2_units, rows, columns_text,
+                         array.centroid_offset(), pins)
+    return layout, cell, plan
+
+
+def build_layout(kit, netlist, ota_netlist, outdir, devices_root="build/devices"):
+    """Draw the section and write its GDS to OUTDIR."""
+    from echolattice.devices import DeviceLibrary
+
+    kit = kit if isinstance(kit, Kit) else Kit(kit)
+    layout, _, plan = draw(kit, netlist, ota_netlist, DeviceLibrary(kit, devices_root))
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    gds = outdir / f"{NAME}.gds"
+    layout.write(str(gds))
+    return gds, plan

@@ -47,13 +47,27 @@ A configuration also fails CI when signoff exits with a non-zero code, when its 
 |---|---|
 | `make all` | every block and view on every kit built so far |
 | `make ota KIT=sky130A` | the wide-linear-range OTA on one kit, in `build/KIT/wlr_ota/` |
-| `make sos KIT=sky130A` | the second-order section's schematic netlist on one kit, in `build/KIT/sos_lowpass/` (its layout is not drawn yet) |
+| `make sos KIT=sky130A` | the second-order section's netlists, GDS and LEF on one kit, in `build/KIT/sos_lowpass/` |
+| `make views` | copies the section's built LEF into `lef/`, the committed view that signoff compares with each new build |
+| `make layout-picture` | the datasheet's picture of the section's layout in `doc/figures/`, drawn with KLayout |
 | `make ota-char` | the OTA's transfer, operating-point and coupling benches on its extracted netlist at every locked corner |
 | `make mc-long` | the section's offset bench over 300 mismatch samples at tt, with their mean and sigma (not run in CI) |
 | `make datasheet-plots` | the section datasheet's Bode, THD and offset plots in `doc/figures/`, from fresh ac and thd runs and the samples of `make mc-long` (installs matplotlib into `.venv`) |
 | `make signoff` | `make all`, then `signoff run` on every configuration |
 | `make test` | the unit tests, which fail when no test runs |
 | `make clean` | removes `build/` and keeps `.venv` |
+
+## Command line
+
+The make targets call the package's command line, which you can also run from the project's root.
+
+| Command | Result |
+|---|---|
+| `python -m echolattice build ota --kit sky130A` | exports the OTA's netlist and draws its GDS |
+| `python -m echolattice build sos --kit sky130A` | exports the OTA's and the section's netlists, then draws the section's GDS and writes its LEF |
+| `python -m echolattice draw sos --kit sky130A` | draws the section's GDS and LEF again from the netlists already in `build/`, as the section's faults do after patching the schematic |
+
+Each command takes `--root` for a build folder other than `build/`.
 
 ## Datasheets
 
