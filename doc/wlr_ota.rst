@@ -163,12 +163,14 @@ from the pair's well coupling and the pole of the diode nodes, as the well-coupl
 ==============  ==========  =========  ===========
 Corner          Peak (dB)   f0 (Hz)    IB (nA)
 ==============  ==========  =========  ===========
-tt              1.609       1001.0     3.88
-ss_cold_low     1.499       1000.6     3.94
-ff_hot_high     1.708       1000.4     3.95
+tt              1.629       1001.1     3.88
+ss_cold_low     1.516       1000.7     3.94
+ff_hot_high     1.731       1000.4     3.94
 ==============  ==========  =========  ===========
 
-Figures from ``make ota-char`` and ``signoff run signoff/sos_sky130.toml``.
+Figures from ``make ota-char`` and ``signoff run signoff/sos_sky130.toml`` on commit 3192012, whose OTA
+channels keep the VDD followers apart. The transfer and margin tables above read the same on that commit to
+the last digit shown, because the extracted netlist adds capacitance only.
 
 Limits of these figures
 -----------------------

@@ -193,10 +193,80 @@ is 29 pS to 36 pS at 1 kHz. Taken together, the magnitude of Y over 2 pi f is 8 
 Limits of the study
 -------------------
 
-The study runs on the schematic netlist only. It has no wiring capacitance and no well or junction
-capacitance that the layout adds on OUT and PG, so the psrr row after extraction must be measured again when
-the section's layout and its extraction exist. The ss and ff rows use the kit's ss and ff device models at
+The study above runs on the schematic netlist only. It has no wiring capacitance and no well or junction
+capacitance that the layout adds on OUT and PG. The section after extraction is covered in the next part. The ss and ff rows use the kit's ss and ff device models at
 1.62 V and 0 C and at 1.98 V and 70 C, and the MIM capacitors stay at their nominal value there. No row includes
 mismatch, which upsets the cancellation between the two halves of the mirror by a few percent of 25 fF. The IB
 pins are driven by ideal current sinks, so the supply coupling of the bias source that will feed them is not
 included. The shares are measured one at a time and interact a little, and the remainder absorbs that.
+
+After extraction
+----------------
+
+The first draft of the section's layout, which was not committed, read psrr_1k of 31.4 dB at tt, 32.0 dB at
+ss_cold_low and 30.6 dB at ff_hot_high in ``signoff run signoff/sos_sky130.toml``, against about 51 dB on the
+schematic. Its OTA channels carried the tracks of each half in the order of their pins, and the risers in port
+order and then by name.
+
+To find the parasitics that moved the row, you run ::
+
+    python3 benches/studies/supply/parasitics.py --netlist PATH --corner tt --iref-na IREF
+
+on an extracted netlist of the section, for example ``build/signoff/sos_sky130/netlists/sos_lowpass.spice``
+after a sign-off run, with IREF the bias that the psrr bench trimmed at that corner (``iref_na`` in its
+``run.log``). The script feeds VDD with 1 V ac, holds both bias sinks at IREF and reads VOUT / VDD at 1 kHz.
+It then sets each capacitor of at least 0.5 fF to zero in turn, reads VOUT / VDD again and puts the capacitor
+back. A capacitor's share is the change of the complex VOUT / VDD projected on the full one, so the shares add
+up to the part of VOUT / VDD that the parasitics make. It writes every share to ``shares.csv`` in its run
+folder and prints the largest.
+
+On the first draft a first version of this script gave VOUT / VDD of 30.0 mV/V at tt. The largest shares were
+coupling between the nets that follow VDD, which are the gates and cascode nodes of the mirrors from VDD, and
+the other nets of the same OTA.
+
+==================  ==========  ===============
+Nets                C (fF)      Share (mV/V)
+==================  ==========  ===============
+x1_pm1 to x1_vs     28.8        4.28
+x2_pm1 to x2_vs     28.8        3.79
+VDD to V1           20.4        3.26
+x1_pg to x1_vcn     20.4        3.12
+V1 to x1_pg         8.9         2.78
+x2_pg to x2_vcn     20.4        2.65
+VOUT to x2_pg       9.1         2.27
+VSS to x1_pg        12.7        1.96
+VSS to x2_pg        12.7        1.64
+==================  ==========  ===============
+
+A follower such as PG moves with VDD, so any capacitance from it to a node that does not carries the ripple
+into that node, and capacitance to ground draws a displacement current out of the mirror's diode, which the
+mirror copies to OUT. Most of these capacitors were adjacent metal3 tracks of about 100 um to 150 um at the
+minimum pitch. The VDD to V1 coupling came mostly from OTA2's INP track beside a VDD track.
+
+The layout now keeps the followers apart, as the OTA datasheet describes. Each channel half runs its followers
+together between two VDD tracks, with a VSS track between VDD and the other signals. The followers' risers
+form one group beside the VDD riser over an n-well tied to VDD. In the p-tap ring the followers' tracks run
+over an n-well strip with its own tap. In the section's channel the bias nets IB1 and IB2 run next to the OTAs
+and beside VDD, and VIN runs on the far side of VSS. The OTA grows from 145.7 um to 154.7 um in height.
+
+``signoff run signoff/sos_sky130.toml`` on commit 3192012 reads psrr_1k of 43.63 dB at tt, 43.50 dB at
+ss_cold_low and 43.29 dB at ff_hot_high. On that run's extracted netlist at tt, with IREF = 3.9584 nA,
+``parasitics.py`` reads VOUT / VDD of 7.34 mV/V (-42.68 dB), and its shares add up to 4.87 mV/V. The largest
+are these.
+
+==================  ==========  ===============
+Nets                C (fF)      Share (mV/V)
+==================  ==========  ===============
+VSS to x1_pg        5.6         1.01
+x1_pg to x1_vs      3.1         0.54
+VDD to V1           2.8         0.51
+VSS to x2_pg        5.6         0.49
+IB2 to VSS          12.8        0.30
+VSS to x1_pm1       1.6         0.29
+==================  ==========  ===============
+
+What remains is mostly PG's capacitance to the substrate and to VSS wiring near OTA1's output stack, which
+the wells do not cover, and a few femtofarads of direct coupling into V1 and VOUT. The row now holds with about
+3.3 dB to spare. The study reads one corner at a time on the nominal extraction, and like the schematic study
+it leaves out mismatch and the supply coupling of whatever drives the IB pins.
+
