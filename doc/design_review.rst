@@ -42,7 +42,9 @@ Findings
        sigma of 4.30 mV, so mean minus 3 sigma is -14.63 mV against 15 mV (``signoff sim
        signoff/sos_sky130.toml offset --corner tt --samples 40``). ``make mc-long`` with 300 samples reads a
        mean of -0.83 mV and a sigma of 4.00 mV on the schematic. After extraction the row's 40 samples read a
-       mean of -0.97 mV and a sigma of 3.40 mV, so the 3 sigma bounds are -11.18 mV and 9.24 mV.
+       mean of -0.97 mV and a sigma of 3.40 mV, so the 3 sigma bounds are -11.18 mV and 9.24 mV. ``make
+       mc-long`` on the extracted netlist of commit f09df35 reads a mean of -0.50 mV and a sigma of 4.10 mV,
+       3 sigma bounds of -12.79 mV and 11.79 mV.
      - Met
    * - DR3
      - major

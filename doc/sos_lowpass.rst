@@ -225,9 +225,9 @@ Against the schematic the wiring adds about 0.2 dB to the peak at every f0. It a
 trim to 1 kHz pays for with 11 % more bias (3.96 nA against 3.57 nA at tt), which raises the supply by about
 12 nA. The peak keeps at least 0.31 dB from the upper bound at 10 kHz and ff_hot_high. At ff_hot_high the tune
 bench's last point, at 200 nA and 43.6 kHz, peaks at 2.32 dB, so f0_max ends at the point before it, 33.0 kHz.
-At the other corners the range reaches the sweep's end. Supply rejection at 1 kHz keeps 3.3 dB over its row. It fell to 30.6 dB in the
-first draft of the layout, and the supply-rejection study (section After extraction) gives the cause and the
-mend. psrr_1m misses its stretch row by about 36 dB.
+At the other corners the range reaches the sweep's end. Supply rejection at 1 kHz keeps 3.3 dB over its row. It
+fell to 30.6 dB in the first draft of the layout, and the supply-rejection study (section After extraction)
+gives the cause and the mend. psrr_1m misses its stretch row by about 36 dB.
 
 Results on the schematic
 ------------------------
@@ -254,8 +254,8 @@ stretch)
 psrr_1m (dB, stretch)      at least 40          7.20       6.77         7.61
 =========================  ===================  =========  ===========  ===========
 
-On the schematic the offset row's 40 samples at tt read a mean of -1.72 mV and a sigma of 4.30 mV, so mean
-- 3 sigma is -14.63 mV. The tuning range covered the whole bias sweep at every corner, so f0_min and f0_max were
+On the schematic the offset row's 40 samples at tt read a mean of -1.72 mV and a sigma of 4.30 mV, so the
+lower 3 sigma bound is -14.63 mV. The tuning range covered the whole bias sweep at every corner, so f0_min and f0_max were
 set by the sweep's ends at 0.05 nA and 200 nA. psrr_1m misses its stretch row on both netlists, because at
 1 MHz VIN itself reaches VOUT only at about -39 dB through the OTAs' capacitances.
 
@@ -268,8 +268,9 @@ Frequency response
    ``make datasheet-plots``.
 
 The plot is drawn by ``benches/sos/datasheet_plots.py`` from the trimmed responses that the ac bench writes.
-``make datasheet-plots`` reruns the ac and thd benches at every corner with ``signoff sim`` and reads the
-samples of ``make mc-long``.
+``make datasheet-plots`` reruns the ac and thd benches at every corner with ``signoff sim`` on the extracted
+netlist and reads the samples of ``make mc-long``. The three plots on this page come from that target on
+commit f09df35, which took 10 min 41 s.
 
 Distortion and noise
 ~~~~~~~~~~~~~~~~~~~~
@@ -280,8 +281,8 @@ Distortion and noise
    1 % amplitude at tt, from ``make datasheet-plots``.
 
 THD is almost all second harmonic and grows in proportion to the amplitude, from 0.07 % at 10 mV at tt. The
-plot and the harmonics come from the schematic, from ``make datasheet-plots`` at commit 312f599. The noise
-bench reads the following on the extracted netlist (``signoff run signoff/sos_sky130.toml`` on commit
+plot and the harmonics come from ``make datasheet-plots`` on the extracted netlist of commit f09df35. The
+noise bench reads the following on the extracted netlist (``signoff run signoff/sos_sky130.toml`` on commit
 3192012).
 
 ==============================  =========  ===========  ===========
@@ -302,10 +303,11 @@ Offset
    the row's 15 mV in red.
 
 ``make mc-long`` runs the offset bench with 300 samples at tt, outside CI, and prints the mean and sigma with
-``benches/sos/sample_stats.py``. It read a mean of -0.83 mV and a sigma of 4.00 mV, which puts mean - 3 sigma at
--12.84 mV and mean + 3 sigma at 11.17 mV. The 40 samples of the row read a sigma 8 % higher and a mean 0.9 mV
-further from zero, within the spread that 40 samples give. Only OTA1 reaches VOUT at DC, so the offset is that
-of OTA1's pair and mirrors.
+``benches/sos/sample_stats.py``. On the extracted netlist of commit f09df35 it read a mean of -0.50 mV and a
+sigma of 4.10 mV, which puts the 3 sigma bounds at -12.79 mV and 11.79 mV. The row's 40 samples of the
+sign-off run read a sigma 17 % lower, 3.40 mV, which lies at the low edge of the spread that 40 samples give,
+so the 300-sample figure is the one to plan with. On the schematic the 300 samples had read a mean of -0.83 mV
+and a sigma of 4.00 mV. Only OTA1 reaches VOUT at DC, so the offset is that of OTA1's pair and mirrors.
 
 Lag of the OTA
 ~~~~~~~~~~~~~~
