@@ -98,12 +98,12 @@ def test_shares_match_the_hand_calculation(runs, path):
     kept, _, _ = study.capacitors(path.read_text())
     base, without = study.parse_results(runs[path]["log"], kept)
     expected_base = response(values)
-    print(f"  base {abs(base) * 1e3:.4f} mV/V, by hand {abs(expected_base) * 1e3:.4f} mV/V")
+    print(f"  base {abs(base) * 1e3:.4f} mV/V, node equations {abs(expected_base) * 1e3:.4f} mV/V")
     assert abs(base - expected_base) < 0.01 * abs(expected_base)
     shares = dict((capacitor.name, value) for capacitor, value in study.ranked(kept, base, without))
     for name in STUDIED:
         expected = study.share(expected_base, response(values, removed=name))
-        print(f"  {name}: {shares[name] * 1e3:.4f} mV/V, by hand {expected * 1e3:.4f} mV/V")
+        print(f"  {name}: {shares[name] * 1e3:.4f} mV/V, node equations {expected * 1e3:.4f} mV/V")
         assert shares[name] == pytest.approx(expected, rel=0.01)
 
     # Check that the two couplings differ clearly, the smaller capacitor with the larger share

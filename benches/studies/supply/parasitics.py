@@ -13,11 +13,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(HERE))
 
 from echolattice.kit import Kit, KitError  # noqa: E402
 from echolattice.netlist import NetlistError, logical_lines  # noqa: E402
+from run import CORNERS, FIGURE, number, print_table, write_csv  # noqa: E402
 
-CORNERS = {"tt": (1.8, 27), "ss": (1.62, 0), "ff": (1.98, 70)}
 DEFAULT_NETLIST = ROOT / "build" / "extracted" / "sos_lowpass.spice"
 DEFAULT_OUT = ROOT / "build" / "studies" / "supply" / "parasitics"
 SUBCKT = "sos_lowpass"
@@ -38,7 +39,6 @@ NGSPICE_HANG_GUARD_S = 900
 PROGRESS_INTERVAL_S = 15
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FAILURE = re.compile(r"^\s*error|fatal|aborted", re.I | re.M)
-FIGURE = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SPICE_VALUE = re.compile(rf"({FIGURE.pattern})(meg|[tgkmunpf])?", re.I)
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 RESULT = re.compile(r"^(base|again|cap_\d+)_(re|im|c) = (.*?)\s*$", re.M)
@@ -273,34 +273,10 @@ def ranked(kept, base, without):
 
 # Tables
 
-def number(value, digits):
-    """A figure with fixed decimals that never reads -0."""
-    text = f"{value:.{digits}f}"
-    return text[1:] if re.fullmatch(r"-0\.?0*", text) else text
-
-
 def share_rows(rows, base):
     magnitude = abs(base)
     return [(capacitor.name, capacitor.net_a, capacitor.net_b, number(capacitor.farads * 1e15, 3),
              number(value * 1e3, 4), number(100 * value / magnitude, 2)) for capacitor, value in rows]
-
-
-def write_csv(path, header, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(header)
-        writer.writerows(rows)
-    print(f"wrote {path}", flush=True)
-
-
-def print_table(title, header, rows):
-    cells = [[str(value) for value in row] for row in rows]
-    widths = [max(len(name), *(len(row[k]) for row in cells)) for k, name in enumerate(header)]
-    print(f"\n{title}")
-    print("  ".join(name.ljust(width) for name, width in zip(header, widths)))
-    for row in cells:
-        print("  ".join(value.rjust(width) if FIGURE.fullmatch(value) else value.ljust(width)
-                        for value, width in zip(row, widths)))
 
 
 def positive(text):
