@@ -89,9 +89,10 @@ Findings
      - major
      - The arcs check and Liberty characterisation do not fit the CI hour.
      - Configurations run one after another, Liberty is committed, and the run list keeps measured times.
-     - ``doc/ci_budget.rst``, which comes with the section's layout, step 3. The OTA's configuration runs in
-       about 85 s on this 8-core machine (``signoff run signoff/sos_sky130.toml``).
-     - Open (step 3)
+     - ``doc/ci_budget.rst`` lists each CI step and each check with its simulations and seconds. A fresh
+       clone of commit 08608b3 ran CI in 34 min 46 s, of which the unit tests took 15 min 6 s and the
+       section's sign-off 19 min 25 s. The arcs check is timed when Liberty lands, step 7.
+     - Open (step 7)
    * - DR9
      - major
      - A configuration killed during extraction prints no verdict, and a bare ``wait`` returns 0.
