@@ -71,7 +71,7 @@ Each command takes `--root` for a build folder other than `build/`.
 
 ## Datasheets
 
-`doc/wlr_ota.rst` describes the OTA and `doc/sos_lowpass.rst` the section, with each figure and the run that made it. `doc/design_review.rst` follows every finding of the architecture's review to the test or run that covers it, and `doc/studies/` holds the design studies.
+`doc/wlr_ota.rst` describes the OTA and `doc/sos_lowpass.rst` the section, with each figure and the run that made it. `doc/design_review.rst` follows every finding of the architecture's review to the test or run that covers it, `doc/ci_budget.rst` gives the time of each CI step and check, and `doc/studies/` holds the design studies.
 
 ## Continuous integration
 
