@@ -5,13 +5,12 @@ import re
 import sys
 import traceback
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
+from echolattice.gds import GdsError, read_gds
 from echolattice.kit import Kit, KitError
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 LABEL_PREFIX = "guard:"
 LABEL_FORM = re.compile(r"guard:([A-Za-z0-9_.\-]+):(psub|nwell)")
 
@@ -52,23 +51,10 @@ class Place:
 # Input
 
 def load_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CannotJudge(f"GDS file {path} does not exist")
     try:
-        with open(path, "rb") as handle:
-            head = handle.read(4)
-    except OSError as error:
-        raise CannotJudge(f"GDS file {path} cannot be read: {error}") from error
-    if head != GDS_HEADER:
-        raise CannotJudge(f"{path} is not a GDS stream (no HEADER record at its start)")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CannotJudge(f"GDS file {path} is garbled: {error}") from error
-    return layout
+        return read_gds(path)
+    except GdsError as error:
+        raise CannotJudge(str(error)) from error
 
 
 def pick_cell(layout, name):

@@ -12,10 +12,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from echolattice.gds import GdsError, read_gds
 from echolattice.kit import KitError
 
 MAGIC_TIMEOUT_S = 600
-GDS_HEADER = b"\x00\x06\x00\x02"
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 TAIL_LINES = 15
 ROUTING_LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
@@ -106,16 +106,10 @@ def write_lef(kit, gds, cell, out, ports):
 def read_block(gds, cell):
     """The layout of a GDS file of which CELL is a top cell."""
     gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"GDS file {gds} does not exist")
-    with open(gds, "rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise LefError(f"{gds} is not a GDS stream (no HEADER record at its start)")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"GDS file {gds} is garbled: {error}") from None
+        layout = read_gds(gds)
+    except GdsError as error:
+        raise LefError(str(error)) from None
 
     tops = sorted(top.name for top in layout.top_cells())
     if cell not in tops:
