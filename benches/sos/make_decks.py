@@ -11,6 +11,7 @@ sys.path.insert(0, str(HERE))
 import admittance_deck  # noqa: E402
 import dc_decks  # noqa: E402
 import distortion  # noqa: E402
+import inner_margin_deck  # noqa: E402
 import ratio_deck  # noqa: E402
 import tune_post  # noqa: E402
 from deck_parts import PEAK, Q, TRIM_SETTINGS, CROSSING, deck, indent, trim  # noqa: E402
@@ -150,6 +151,7 @@ def decks():
         **dc_decks.decks(),
         **distortion.decks(),
         "ratio.sp": ratio_deck.ratio_deck(),
+        **inner_margin_deck.decks(),
     }
 
 
