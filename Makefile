@@ -8,10 +8,11 @@ INSTALLED = $(VENV)/.installed
 # Blocks built by make all
 OTA_KITS = sky130A
 SOS_KITS = sky130A
+PRIM_KITS = sky130A
 
-.PHONY: all ota sos views ota-char mc-long datasheet-plots layout-picture test signoff clean venv
+.PHONY: all ota sos prim-demo views ota-char mc-long datasheet-plots layout-picture test signoff clean venv
 
-all: $(addprefix ota-,$(OTA_KITS)) $(addprefix sos-,$(SOS_KITS))
+all: $(addprefix ota-,$(OTA_KITS)) $(addprefix sos-,$(SOS_KITS)) $(addprefix prim-demo-,$(PRIM_KITS))
 
 ota: ota-$(KIT)
 
@@ -23,6 +24,12 @@ sos: sos-$(KIT)
 
 sos-%: venv
 	$(PYTHON) -m echolattice build sos --kit $*
+
+# Draw the primitives' demonstration cell
+prim-demo: prim-demo-$(KIT)
+
+prim-demo-%: venv
+	$(PYTHON) -m echolattice build prim-demo --kit $*
 
 # Copy the built LEF into lef/, which signoff compares with the next build
 views: sos-sky130A
@@ -42,7 +49,13 @@ $(INSTALLED): $(VENV)/bin/python pyproject.toml
 	$(VENV)/bin/python -m pip install --disable-pip-version-check -e '.[test]'
 	touch $@
 
-venv: $(INSTALLED)
+# Remove a virtual environment whose python does not run before making it, since its files look up to date
+venv:
+	@if [ -e $(VENV) ] && ! $(PYTHON) -c 'import sys' >/dev/null 2>&1; then \
+		echo "make: $(PYTHON) does not run, so $(VENV) is removed and made again"; \
+		rm -rf $(VENV); \
+	fi
+	@$(MAKE) --no-print-directory $(INSTALLED)
 
 # Run the unit tests
 # Treat pytest's exit 5 as a failure, because it means that no test ran.
@@ -70,8 +83,17 @@ datasheet-plots: sos-sky130A
 	signoff sim signoff/sos_sky130.toml ac thd --out build/datasheet
 	$(PYTHON) benches/sos/datasheet_plots.py build/datasheet build/mc/offset/spec/offset doc/figures
 
+# Run signoff on every configuration, one after another, and fail if any run fails
+# Signoff's exit status carries its verdict, so nothing here reads its output.
 signoff: all
-	bash scripts/signoff_all.sh
+	@configurations="$$(ls signoff/*.toml | grep -v '\.limits\.toml$$')"; \
+	if [ -z "$$configurations" ]; then echo "make signoff: no configuration under signoff/"; exit 1; fi; \
+	status=0; \
+	for configuration in $$configurations; do \
+		echo "make signoff: signoff run $$configuration"; \
+		signoff run $$configuration || { echo "make signoff: $$configuration exited $$?"; status=1; }; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

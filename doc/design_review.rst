@@ -96,10 +96,11 @@ Findings
    * - DR9
      - major
      - A configuration killed during extraction prints no verdict, and a bare ``wait`` returns 0.
-     - ``scripts/signoff_all.sh`` runs each configuration by itself and passes it only on exit 0 with a last
-       line of exactly ``SIGNOFF PASS`` or ``SIGNOFF OPEN``. A configuration that did not run fails CI.
-     - ``tests/test_signoff_all.py`` runs the step against stand-in commands that die without a verdict,
-       print ``SIGNOFF PARTIAL``, exit 1 after ``SIGNOFF OPEN``, skip a configuration, or find none.
+     - ``.ci/run`` and ``make signoff`` run ``signoff run`` on each configuration by itself, one after another,
+       and fail on its exit status, which carries the verdict: 0 for PASS and OPEN, 1 for FAIL, 2 for ERROR,
+       and non-zero when the run is killed. The project does not read the verdict line. No configuration
+       under ``signoff/`` fails CI too.
+     - The fresh-clone CI runs named in the CI budget go through this step.
      - Met
    * - DR10
      - blocker

@@ -6,13 +6,15 @@ from pathlib import Path
 
 from echolattice.kit import Kit, KitError
 
-BLOCKS = {"ota": "wlr_ota", "sos": "sos_lowpass"}
+BLOCKS = {"ota": "wlr_ota", "sos": "sos_lowpass", "prim-demo": "prim_demo"}
 
 
 def build(block, kit_name, root):
     kit = Kit(kit_name)
     if block == "sos":
         return build_section(kit, root)
+    if block == "prim-demo":
+        return build_prim_demo(kit, root)
     from echolattice.netlist import export
 
     name = BLOCKS[block]
@@ -30,6 +32,18 @@ def build(block, kit_name, root):
         gds, plan = wlr_ota.build(kit, netlist, outdir, devices_root=Path(root) / "devices")
     left, bottom, right, top = plan.bbox
     print(f"build: wrote {gds} ({right - left:.1f} um x {top - bottom:.1f} um)", flush=True)
+    return gds
+
+
+def build_prim_demo(kit, root):
+    from echolattice.blocks import prim_demo
+
+    # Draw the pair, the mirror and their ring, then raise the ports to pins
+    print(f"build: drawing {prim_demo.NAME} from a pair, a mirror and a ring on {kit.name}", flush=True)
+    gds, netlist, cell = prim_demo.build(kit, root)
+    left, bottom, right, top = cell.box
+    print(f"build: wrote {gds} ({right - left:.1f} um x {top - bottom:.1f} um) and {netlist} "
+          f"with pins {' '.join(cell.ports)}", flush=True)
     return gds
 
 

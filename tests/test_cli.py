@@ -44,3 +44,33 @@ def test_unknown_block_fails():
     result = run("build", "mixer", "--kit", "sky130A")
     assert result.returncode != 0
     assert "invalid choice" in result.stderr
+
+
+def test_build_prim_demo_writes_cell(tmp_path):
+    result = run("build", "prim-demo", "--kit", "sky130A", "--root", str(tmp_path))
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    gds = tmp_path / "sky130A" / "prim_demo" / "prim_demo.gds"
+    netlist = tmp_path / "sky130A" / "prim_demo" / "prim_demo.spice"
+    assert gds.is_file() and netlist.is_file()
+    assert ".subckt prim_demo S DA DB GA GB VDD REF OUT VSS" in netlist.read_text()
+    assert any((tmp_path / "devices" / "sky130A").glob("*.gds")), "devices were not cached under the root"
+
+    # Check the ports are labelled in the top cell
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    labels = {shape.text_string for index in layout.layer_indexes()
+              for shape in top.shapes(index).each() if shape.is_text()}
+    print(f"labels in {top.name}: {sorted(labels)}")
+    assert top.name == "prim_demo"
+    assert {"S", "DA", "DB", "GA", "GB", "VDD", "REF", "OUT", "VSS"} <= labels
+
+
+def test_prim_demo_on_ihp_names_missing_device_layer(tmp_path):
+    result = run("build", "prim-demo", "--kit", "ihp-sg13g2", "--root", str(tmp_path))
+    print(result.stdout + result.stderr)
+    assert result.returncode == 1
+    assert "ihp-sg13g2 has no device layer" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "ihp-sg13g2").exists()

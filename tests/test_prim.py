@@ -10,8 +10,8 @@ from echolattice.kit import Kit
 
 from devicecount import counting_library
 from echolattice.prim.draw import Canvas, new_layout
-from echolattice.prim.guard import guard_ring
-from echolattice.prim.pair import diff_pair, mirror
+from echolattice.prim.guard import draw_ring
+from echolattice.prim.pair import mirror_placement, pair_placement
 from echolattice.prim.patterns import PatternError, interleave, pair_order
 
 UNIT_W = 2.0
@@ -66,7 +66,7 @@ def test_pair_order(pattern, fingers, expected):
 @pytest.mark.parametrize("fingers", [4, 8])
 @pytest.mark.parametrize("pattern", ["ABBA", "ABAB", "ABBA/BAAB"])
 def test_pair_centroids(built, pattern, fingers, well):
-    placement = diff_pair(built.kit, UNIT_W, UNIT_L, fingers, pattern=pattern, well=well, library=built.library)
+    placement = pair_placement(built.kit, UNIT_W, UNIT_L, fingers, pattern=pattern, well=well, library=built.library)
     a = placement.centroid("A")
     b = placement.centroid("B")
     print(f"{pattern} x{fingers} {well}: rows {[tags_of(row) for row in placement.rows]}, "
@@ -97,7 +97,7 @@ DUMMY_CASES = [
 
 @pytest.mark.parametrize("kind, pattern, fingers, dummies, well", DUMMY_CASES)
 def test_dummies_on_off_rail(built, kind, pattern, fingers, dummies, well):
-    placement = diff_pair(built.kit, UNIT_W, UNIT_L, fingers, pattern=pattern, dummies=dummies, well=well,
+    placement = pair_placement(built.kit, UNIT_W, UNIT_L, fingers, pattern=pattern, dummies=dummies, well=well,
                           library=built.library, kind=kind)
     rail = OFF_RAIL[kind]
     for line, row in zip(placement.order, placement.rows):
@@ -119,7 +119,7 @@ def test_dummies_on_off_rail(built, kind, pattern, fingers, dummies, well):
 def test_dummies_follow_named_rails(built):
     rails = {"VDD": "AVDD", "VSS": "AVSS"}
     for kind, rail in (("pmos", "AVDD"), ("nmos", "AVSS")):
-        placement = diff_pair(built.kit, UNIT_W, UNIT_L, 2, pattern="ABBA", library=built.library, kind=kind,
+        placement = pair_placement(built.kit, UNIT_W, UNIT_L, 2, pattern="ABBA", library=built.library, kind=kind,
                               rails=rails)
         row = placement.rows[0]
         print(f"{kind} with rails {rails}: dummy gates on {row.units[0].gate} and {row.units[-1].gate}")
@@ -148,7 +148,7 @@ def test_pair_errors(built, label, change, hint):
     arguments = dict(w=UNIT_W, l=UNIT_L, fingers=4, pattern="ABBA", well="shared")
     arguments.update(change)
     with pytest.raises(PatternError) as caught:
-        diff_pair(built.kit, library=built.library, **arguments)
+        pair_placement(built.kit, library=built.library, **arguments)
     print(f"{label}: {caught.value}")
     assert hint in str(caught.value)
     assert len(built.runs) == 1
@@ -196,7 +196,7 @@ def test_interleave_refuses_two_odd_counts(counts):
 # Mirror
 
 def test_mirror_reference_at_output_centroid(built):
-    placement = mirror(built.kit, ratio=(1, 4), l=UNIT_L, w=UNIT_W, library=built.library)
+    placement = mirror_placement(built.kit, ratio=(1, 4), l=UNIT_L, w=UNIT_W, library=built.library)
     reference = placement.centroid("A")
     outputs = placement.centroid("B")
     row = placement.rows[0]
@@ -232,7 +232,7 @@ def shape_count(cell):
 def test_guard_ring_draws_closed_ring():
     kit = Kit("sky130A")
     canvas, cell = ring_canvas(kit)
-    ring = guard_ring(kit, canvas, (0.0, 0.0, 10.0, 6.0), kind="psub")
+    ring = draw_ring(kit, canvas, (0.0, 0.0, 10.0, 6.0), kind="psub")
     tap = db.Region(cell.begin_shapes_rec(canvas.layer("tap"))).merged()
     print(f"psub ring around (0, 0, 10, 6): outer {ring.outer}, {shape_count(cell)} shapes, {tap.count()} tap polygon")
     assert tap.count() == 1
@@ -244,7 +244,7 @@ def test_guard_ring_refuses_unknown_kind():
     kit = Kit("sky130A")
     canvas, cell = ring_canvas(kit)
     with pytest.raises(ValueError) as caught:
-        guard_ring(kit, canvas, (0.0, 0.0, 10.0, 6.0), kind="bogus")
+        draw_ring(kit, canvas, (0.0, 0.0, 10.0, 6.0), kind="bogus")
     print(f"kind bogus: {caught.value}")
     assert "bogus" in str(caught.value)
     assert shape_count(cell) == 0
@@ -256,7 +256,7 @@ def test_guard_ring_refuses_empty_area(around):
     kit = Kit("sky130A")
     canvas, cell = ring_canvas(kit)
     with pytest.raises(ValueError) as caught:
-        guard_ring(kit, canvas, around)
+        draw_ring(kit, canvas, around)
     print(f"area {around}: {caught.value}")
     assert "empty" in str(caught.value)
     assert shape_count(cell) == 0

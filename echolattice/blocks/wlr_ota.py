@@ -7,7 +7,7 @@ from echolattice.devices import DeviceLibrary
 from echolattice.netlist import sizes as read_sizes
 from echolattice.prim.draw import Canvas, new_layout
 from echolattice.prim.floor import RingSpec, assemble
-from echolattice.prim.pair import diff_pair
+from echolattice.prim.pair import pair_placement
 from echolattice.prim.patterns import interleave, split_counts
 from echolattice.prim.row import GAP, Unit, make_row
 
@@ -73,8 +73,8 @@ def _pair_rows(kit, library, sizes):
     for tag, item in (("A", side_a), ("B", side_b)):
         d, g, s, b = item["nets"]
         nets[tag] = (s, d, g, b)
-    placement = diff_pair(kit, side_a["w"], side_a["l"], fingers, pattern=pattern, dummies=1,
-                          well="split", library=library, nets=nets, nf=side_a["nf"])
+    placement = pair_placement(kit, side_a["w"], side_a["l"], fingers, pattern=pattern, dummies=1,
+                               well="split", library=library, nets=nets, nf=side_a["nf"])
     return placement.rows
 
 

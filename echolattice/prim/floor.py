@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from echolattice.prim.guard import guard_ring, tap_strip
+from echolattice.prim.guard import draw_ring, tap_strip
 from echolattice.prim.row import draw_row
 
 TRACK_PITCH = 0.75
@@ -129,7 +129,7 @@ def _shielded_order(nets, followers, supplies, upper):
     return (order[::-1] if upper else order), shields
 
 
-def assemble(kit, layout, canvas, rows, rings=(), ports=(), followers=(), supplies=("VDD", "VSS")):
+def assemble(kit, layout, canvas, rows, rings=(), ports=(), followers=(), supplies=("VDD", "VSS"), even=False):
     """Stack rows bottom to top with routing channels between them and draw it all.
 
     Source and drain pins rise to tracks in the channel above their row, gate and
@@ -142,6 +142,9 @@ def assemble(kit, layout, canvas, rows, rings=(), ports=(), followers=(), suppli
     the high supply only, and parts the high supply from every other signal by a
     low supply track, because capacitance from a follower into a high-impedance
     node injects the ripple there. The risers keep the same grouping.
+
+    With EVEN set, the channels between rows are padded to the tallest of them, so
+    that units shared evenly over the rows keep their centroid at the middle row.
     """
     count = len(rows)
     width = max(row.width for row in rows)
@@ -162,10 +165,11 @@ def assemble(kit, layout, canvas, rows, rings=(), ports=(), followers=(), suppli
     for channel in range(count + 1):
         sides[channel].sort(key=lambda item: 0 if item[1] == "top" else (2 if item[1] == "bottom" else 1))
 
-    # Stack channels and rows
+    # Order the tracks of each channel
     cursor = 0.0
     lower_y, upper_y, side_y = {}, {}, {}
     shield_tracks = []
+    channels = []
     for channel in range(count + 1):
         below = rows[channel - 1] if channel > 0 else None
         above = rows[channel] if channel < count else None
@@ -181,11 +185,22 @@ def assemble(kit, layout, canvas, rows, rings=(), ports=(), followers=(), suppli
             upper_nets, upper_shields = _shielded_order(upper_nets, followers, supplies, upper=True)
             shield_tracks += [(channel, "lower", net) for net in lower_shields]
             shield_tracks += [(channel, "upper", net) for net in upper_shields]
+        sided = sum(2 * RING_CLEAR + tap + (2 * well if ring.kind == "nwell" else 0.0) for ring, _ in sides[channel])
+        channels.append((lower_nets, upper_nets, (len(lower_nets) + len(upper_nets)) * TRACK_PITCH + sided))
 
+    # Pad the inner channels to one height, so that the rows lie on an even pitch
+    inner = [height for _, _, height in channels[1:count]]
+    even_height = max(inner) if (even and inner) else None
+
+    # Stack channels and rows
+    for channel, (lower_nets, upper_nets, height) in enumerate(channels):
+        above = rows[channel] if channel < count else None
         cursor += ROW_CLEAR
         for net in lower_nets:
             lower_y[(channel, net)] = cursor + TRACK_WIDTH / 2
             cursor += TRACK_PITCH
+        if even_height is not None and 0 < channel < count:
+            cursor += even_height - height
         for ring, side in sides[channel]:
             cursor += RING_CLEAR + (well if ring.kind == "nwell" else 0.0)
             side_y[(ring.name, side)] = (cursor, cursor + tap)
@@ -206,7 +221,7 @@ def assemble(kit, layout, canvas, rows, rings=(), ports=(), followers=(), suppli
     ring_shapes = []
     for ring in rings:
         hole = (ring_x1, side_y[(ring.name, "bottom")][1], ring_x2, side_y[(ring.name, "top")][0])
-        shape = guard_ring(kit, canvas, hole, ring.kind, ring.name, ring.net)
+        shape = draw_ring(kit, canvas, hole, ring.kind, ring.name, ring.net)
         ring_shapes.append(shape)
         x = ring_x1 + RING_PIN_INSET
         bottom_mid = sum(side_y[(ring.name, "bottom")]) / 2

@@ -47,7 +47,7 @@ def tap_strip(kit, canvas, x1, x2, y, kind="psub"):
     _contacts(canvas, rules["mcon_size"], rules["mcon_space"], start + inset, stop - inset, y, True, "mcon")
 
 
-def guard_ring(kit, canvas, around, kind="psub", name="ring", net="VSS"):
+def draw_ring(kit, canvas, around, kind="psub", name="ring", net="VSS"):
     """Draw a closed tap ring whose hole is the box `around` (x1, y1, x2, y2) in um.
 
     Each side is drawn on its own: tap, contacts, li1 and a metal1 strap, with the

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from echolattice.prim.patterns import PatternError, interleave, pair_order, split_counts
+from echolattice.prim.patterns import PatternError, interleave, pair_order
 from echolattice.prim.row import Unit, make_row
 
 WELLS = ("shared", "split")
@@ -40,8 +40,8 @@ def _dummy(device, kind, rails, island):
     return Unit(device, rail, rail, rail, name="dummy", tag="dummy", island=rail if island else "")
 
 
-def diff_pair(kit, w, l, fingers, pattern="ABBA", dummies=1, well="shared", library=None, kind="pmos",
-              nets=None, rails=None, row_pitch=None, nf=1):
+def pair_placement(kit, w, l, fingers, pattern="ABBA", dummies=1, well="shared", library=None, kind="pmos",
+                   nets=None, rails=None, row_pitch=None, nf=1):
     """Two matched devices of `fingers` units each, in one row or two.
 
     Each unit is one drawn device of total width w over nf fingers.
@@ -76,24 +76,73 @@ def diff_pair(kit, w, l, fingers, pattern="ABBA", dummies=1, well="shared", libr
     return Placement(rows, order)
 
 
-def mirror(kit, ratio=(1, 2), l=8, w=4, dummies=1, library=None, kind="nmos", nets=None, rails=None, rows=1):
+def mirror_rows(ratio, rows):
+    """Unit order of each mirror row, bottom to top, with both tags centred in x and y.
+
+    Each tag's units are shared evenly over the rows, and a remainder goes to rows
+    that mirror each other about the middle. A row that holds two tags of odd count
+    is not symmetric by itself, so its mirror row takes the reversed order.
+    """
+    if not isinstance(rows, int) or rows < 1:
+        raise PatternError(f"row count must be a positive integer, got {rows!r}")
+    counts = {"A": ratio[0], "B": ratio[1]}
+    shares = [{tag: number // rows for tag, number in counts.items()} for _ in range(rows)]
+    for tag, number in counts.items():
+        rest = number % rows
+        if rest % 2 and rows % 2 == 0:
+            units = f"{number} unit" + ("" if number == 1 else "s")
+            raise PatternError(f"{units} of {'the reference' if tag == 'A' else 'the output'} cannot be "
+                               f"balanced over {rows} rows; use a unit count that {rows} divides or one more row")
+        if rest % 2:
+            shares[rows // 2][tag] += 1
+            rest -= 1
+
+        # Hand out the remaining pairs from the middle rows outwards
+        low, high = (rows - 1) // 2, rows // 2
+        if low == high:
+            low, high = low - 1, high + 1
+        while rest:
+            shares[low][tag] += 1
+            shares[high][tag] += 1
+            rest -= 2
+            low, high = low - 1, high + 1
+
+    orders = []
+    for index, share in enumerate(shares):
+        partner = rows - 1 - index
+        odd = [tag for tag, number in share.items() if number % 2]
+        if len(odd) > 1 and partner == index:
+            raise PatternError(f"the middle row holds odd unit counts of both tags ({share['A']} and {share['B']}), "
+                               f"so it cannot be centred; use an even row count or even unit counts")
+        if partner < index:
+            orders.append(orders[partner][::-1])
+        else:
+            orders.append("".join(interleave(share, strict=False)))
+    return orders
+
+
+def mirror_placement(kit, ratio=(1, 2), l=8, w=4, dummies=1, library=None, kind="nmos", nets=None, rails=None, rows=1):
     """Current mirror of unit devices, output units spread around the reference.
 
     `ratio` gives the unit counts of the reference (tag A) and the output (tag B).
     The diode connection is drawn by giving the reference's drain and gate one net.
+    With several rows each tag is shared evenly over them, and shorter rows are
+    centred on the longest, so both centroids sit at the middle of the block.
     """
     _check_size(w, l)
-    if len(ratio) != 2 or any(not isinstance(n, int) or n < 1 for n in ratio):
+    if not isinstance(ratio, (tuple, list)) or len(ratio) != 2 or any(
+            not isinstance(n, int) or isinstance(n, bool) or n < 1 for n in ratio):
         raise PatternError(f"ratio must be two positive unit counts, got {ratio!r}")
+    if kind not in ("pmos", "nmos"):
+        raise PatternError(f"unknown device kind {kind!r}; use pmos or nmos")
     if not isinstance(dummies, int) or dummies < 0:
         raise PatternError(f"dummy count must be a non-negative integer, got {dummies!r}")
-    counts = {"A": ratio[0], "B": ratio[1]}
-    shares = split_counts(counts, rows)
-    orders = ["".join(interleave(share)) for share in shares]
+    orders = mirror_rows(tuple(ratio), rows)
     if library is None:
         return Placement([], orders)
-    nets = nets or {"A": ("VSS", "REF", "REF"), "B": ("VSS", "OUT", "REF")}
     rails = rails or {"VDD": "VDD", "VSS": "VSS"}
+    supply = _off_rail(kind, rails)
+    nets = nets or {"A": (supply, "REF", "REF"), "B": (supply, "OUT", "REF")}
     device = library.get(library.mos(kind, w, l, 1))
     placed = []
     for line in orders:
@@ -103,8 +152,18 @@ def mirror(kit, ratio=(1, 2), l=8, w=4, dummies=1, library=None, kind="nmos", ne
             units.append(Unit(device, source, drain, gate, tag=tag))
         units += [_dummy(device, kind, rails, False) for _ in range(dummies)]
         placed.append(make_row(kit, units))
+    _centre(kit, placed)
     _stack(placed, None)
     return Placement(placed, orders)
+
+
+def _centre(kit, rows):
+    """Shift shorter rows right so that every row's centre lies on the longest row's centre, to the grid."""
+    widest = max(row.width for row in rows)
+    for row in rows:
+        shift = kit.snap((widest - row.width) / 2)
+        row.xs = [x + shift for x in row.xs]
+        row.width += shift
 
 
 def _stack(rows, pitch):

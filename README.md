@@ -30,16 +30,17 @@ On a fresh machine, two commands do the whole job, and each installs the Python 
 
 ## Reading the verdict
 
-Each configuration's run ends in a verdict line, and its full output is saved in `build/signoff-logs/NAME.out`. signoff's own report is in `build/signoff/NAME/report.json`. The verdict line starts with one of the verdicts below, and signoff follows it with the configuration's name and a summary. Only a last line of `SIGNOFF PASS` is signed off.
+Each configuration's run ends in a verdict line, and signoff's own report is in `build/signoff/NAME/report.json`. Only a last line of `SIGNOFF PASS` is signed off. signoff's exit status carries the verdict, and `make signoff` and CI fail on that status alone.
 
-| Last line | Meaning | CI |
-|---|---|---|
-| `SIGNOFF PASS` | Every check passed. This is the only verdict that is signed off. | passes |
-| `SIGNOFF OPEN` | Every failure is on `signoff/pending`. | passes |
-| `SIGNOFF PARTIAL` | Some checks were left out. | fails |
-| `SIGNOFF FAIL`, `SIGNOFF ERROR` | A check failed, or the configuration could not be read. | fails |
+| Last line | Meaning | Exit status | CI |
+|---|---|---|---|
+| `SIGNOFF PASS` | Every check passed. This is the only verdict that is signed off. | 0 | passes |
+| `SIGNOFF OPEN` | Every failure is on `signoff/pending`. | 0 | passes |
+| `SIGNOFF PARTIAL` | `--only` or `--early` left checks out, which neither `make signoff` nor CI passes. | 0 | not used |
+| `SIGNOFF FAIL` | A check failed. | 1 | fails |
+| `SIGNOFF ERROR` | The configuration could not be read. | 2 | fails |
 
-A configuration also fails CI when signoff exits with a non-zero code, when its output shows a traceback, when its run is killed, when its last line is not a verdict, or when it does not run at all. At the end, `make signoff` prints a table of every configuration with its exit code, verdict and run time, followed by `signoff/pending`.
+A run that is killed exits non-zero and fails too. `make signoff` runs every configuration even after one fails, and then exits with a failure.
 
 ## Make targets
 
@@ -48,13 +49,14 @@ A configuration also fails CI when signoff exits with a non-zero code, when its 
 | `make all` | every block and view on every kit built so far |
 | `make ota KIT=sky130A` | the wide-linear-range OTA on one kit, in `build/KIT/wlr_ota/` |
 | `make sos KIT=sky130A` | the second-order section's netlists, GDS and LEF on one kit, in `build/KIT/sos_lowpass/` |
+| `make prim-demo KIT=sky130A` | the primitives' demonstration cell, a pair and a mirror in one guard ring, in `build/KIT/prim_demo/` |
 | `make views` | copies the section's built LEF into `lef/`, the committed view that signoff compares with each new build |
 | `make layout-picture` | the datasheet's picture of the section's layout in `doc/figures/`, drawn with KLayout |
 | `make ota-char` | the OTA's transfer, operating-point and coupling benches on its extracted netlist at every locked corner |
 | `make mc-long` | the section's offset bench over 300 mismatch samples at tt, with their mean and sigma (not run in CI) |
 | `make datasheet-plots` | the section datasheet's Bode, THD and offset plots in `doc/figures/`, from fresh ac and thd runs and the samples of `make mc-long` (installs matplotlib into `.venv`) |
 | `make signoff` | `make all`, then `signoff run` on every configuration |
-| `make test` | the unit tests, which fail when no test runs |
+| `make test` | the unit tests, which fail when no test runs. A `.venv` whose python does not run is made again first. |
 | `make clean` | removes `build/` and keeps `.venv` |
 
 ## Command line
@@ -65,14 +67,15 @@ The make targets call the package's command line, which you can also run from th
 |---|---|
 | `python -m echolattice build ota --kit sky130A` | exports the OTA's netlist and draws its GDS |
 | `python -m echolattice build sos --kit sky130A` | exports the OTA's and the section's netlists, then draws the section's GDS and writes its LEF |
+| `python -m echolattice build prim-demo --kit sky130A` | draws the primitives' demonstration cell and writes its GDS and netlist |
 | `python -m echolattice draw sos --kit sky130A` | draws the section's GDS and LEF again from the netlists already in `build/`, as the section's faults do after patching the schematic |
 
 Each command takes `--root` for a build folder other than `build/`.
 
 ## Datasheets
 
-`doc/wlr_ota.rst` describes the OTA and `doc/sos_lowpass.rst` the section, with each figure and the run that made it. `doc/design_review.rst` follows every finding of the architecture's review to the test or run that covers it, `doc/ci_budget.rst` gives the time of each CI step and check, and `doc/studies/` holds the design studies.
+`doc/primitives.rst` is the user guide of the layout primitives. `doc/wlr_ota.rst` describes the OTA and `doc/sos_lowpass.rst` the section, with each figure and the run that made it. `doc/design_review.rst` follows every finding of the architecture's review to the test or run that covers it, `doc/ci_budget.rst` gives the time of each CI step and check, and `doc/studies/` holds the design studies.
 
 ## Continuous integration
 
-CI runs `.ci/run`. It installs the Debian and Python packages it uses, runs `make test`, builds every layout and netlist with `make all`, runs signoff on every configuration, and prints `signoff/pending`. CI needs the 8-core machine to end within the hour. A 2-core machine cannot meet the hour.
+CI runs `.ci/run`. It installs the Debian and Python packages it uses, runs `make test`, builds every layout and netlist with `make all`, runs `signoff run` on every configuration one after another, fails if any of them exits non-zero, and prints `signoff/pending`. CI needs the 8-core machine to end within the hour. A 2-core machine cannot meet the hour.
