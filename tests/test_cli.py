@@ -15,6 +15,15 @@ def run(*arguments, cwd=ROOT):
                           capture_output=True, text=True, timeout=600)
 
 
+def top_labels(gds):
+    """The top cell's name and the texts on any of its layers."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return top.name, {shape.text_string for index in layout.layer_indexes()
+                      for shape in top.shapes(index).each() if shape.is_text()}
+
+
 def test_build_ota_writes_layout_and_netlist(tmp_path):
     result = run("build", "ota", "--kit", "sky130A", "--root", str(tmp_path))
     assert result.returncode == 0, result.stdout + result.stderr
@@ -24,12 +33,8 @@ def test_build_ota_writes_layout_and_netlist(tmp_path):
     assert ".subckt wlr_ota VDD VSS INP INN OUT IB" in netlist.read_text()
 
     # Check the ports are labelled in the top cell
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    labels = {shape.text_string for index in layout.layer_indexes()
-              for shape in top.shapes(index).each() if shape.is_text()}
-    print(f"labels in {top.name}: {sorted(labels)}")
+    top, labels = top_labels(gds)
+    print(f"labels in {top}: {sorted(labels)}")
     assert {"VDD", "VSS", "INP", "INN", "OUT", "IB"} <= labels
 
 
@@ -57,13 +62,9 @@ def test_build_prim_demo_writes_cell(tmp_path):
     assert any((tmp_path / "devices" / "sky130A").glob("*.gds")), "devices were not cached under the root"
 
     # Check the ports are labelled in the top cell
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    labels = {shape.text_string for index in layout.layer_indexes()
-              for shape in top.shapes(index).each() if shape.is_text()}
-    print(f"labels in {top.name}: {sorted(labels)}")
-    assert top.name == "prim_demo"
+    top, labels = top_labels(gds)
+    print(f"labels in {top}: {sorted(labels)}")
+    assert top == "prim_demo"
     assert {"S", "DA", "DB", "GA", "GB", "VDD", "REF", "OUT", "VSS"} <= labels
 
 

@@ -46,7 +46,7 @@ class Floorplan:
     bbox: tuple
 
 
-def _ordered(nets):
+def ordered(nets):
     seen = []
     for net in nets:
         if net not in seen:
@@ -173,13 +173,13 @@ def assemble(kit, layout, canvas, rows, rings=(), ports=(), followers=(), suppli
     for channel in range(count + 1):
         below = rows[channel - 1] if channel > 0 else None
         above = rows[channel] if channel < count else None
-        lower_nets = _ordered([p.net for p in below.pins() if p.direction == "up"]) if below else []
-        upper_nets = _ordered([p.net for p in above.pins() if p.direction == "down"]) if above else []
+        lower_nets = ordered([p.net for p in below.pins() if p.direction == "up"]) if below else []
+        upper_nets = ordered([p.net for p in above.pins() if p.direction == "down"]) if above else []
         for ring, side in sides[channel]:
             if side == "bottom":
-                upper_nets = _ordered(upper_nets + [ring.net])
+                upper_nets = ordered(upper_nets + [ring.net])
             else:
-                lower_nets = _ordered(lower_nets + [ring.net])
+                lower_nets = ordered(lower_nets + [ring.net])
         if followers:
             lower_nets, lower_shields = _shielded_order(lower_nets, followers, supplies, upper=False)
             upper_nets, upper_shields = _shielded_order(upper_nets, followers, supplies, upper=True)

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from echolattice.devices import DeviceError, DeviceLibrary
 from echolattice.prim.draw import Canvas, new_layout
-from echolattice.prim.floor import PIN_LENGTH, RISER_WIDTH, TRACK_PITCH, TRACK_WIDTH, RingSpec
+from echolattice.prim.floor import PIN_LENGTH, RISER_WIDTH, TRACK_PITCH, TRACK_WIDTH, RingSpec, ordered
 from echolattice.prim.floor import assemble as draw_floor
 from echolattice.prim.guard import RING_KINDS, draw_ring
 from echolattice.prim.pair import mirror_placement, pair_placement
@@ -138,14 +138,6 @@ class Primitive:
 
 # Matched devices
 
-def _ordered(names):
-    seen = []
-    for name in names:
-        if name not in seen:
-            seen.append(name)
-    return seen
-
-
 def _unit_centroids(placement):
     """Centroid of each tag's device centres, in the cell's frame."""
     sums = {}
@@ -205,7 +197,7 @@ def diff_pair(kit, w, l, fingers, pattern="ABBA", dummies=1, well="shared", kind
     model = kit.device_name(kind)
     devices = [DeviceGroup(f"{name}_{tag}", model, w, l, nf, fingers, nets[tag][1], nets[tag][2], nets[tag][0],
                            nets[tag][3]) for tag in "AB"]
-    ports = _ordered([nets[t][0] for t in "AB"] + [nets[t][1] for t in "AB"] + [nets[t][2] for t in "AB"]
+    ports = ordered([nets[t][0] for t in "AB"] + [nets[t][1] for t in "AB"] + [nets[t][2] for t in "AB"]
                      + ([nets[t][3] for t in "AB"] if well == "split" else []) + [rail, nets["A"][3]])
     shared_well = nets["A"][3] if (kind == "pmos" and well == "shared") else None
     substrate = nets["A"][3] if kind == "nmos" else None
@@ -234,7 +226,7 @@ def mirror(kit, ratio=(1, 2), l=8, w=4, dummies=1, kind="nmos", nets=None, rails
     model = kit.device_name(kind)
     devices = [DeviceGroup(f"{name}_{tag}", model, w, l, 1, count, nets[tag][1], nets[tag][2], nets[tag][0], rail)
                for tag, count in zip("AB", ratio)]
-    ports = _ordered([nets[t][1] for t in "AB"] + [nets[t][2] for t in "AB"] + [nets[t][0] for t in "AB"] + [rail])
+    ports = ordered([nets[t][1] for t in "AB"] + [nets[t][2] for t in "AB"] + [nets[t][0] for t in "AB"] + [rail])
     return _draw(kit, name, "mirror", placement, ports, devices, well=rail if kind == "pmos" else None,
                  substrate=rail if kind == "nmos" else None)
 
@@ -261,7 +253,7 @@ def _check_parts(kit, parts, what):
     for part in parts:
         if not isinstance(part, Primitive):
             raise PrimitiveError(f"{what} takes placed primitives from echolattice.prim, not {type(part).__name__}")
-    kits = _ordered([part.kit.name for part in parts])
+    kits = ordered([part.kit.name for part in parts])
     if len(kits) > 1 or kits[0] != kit.name:
         found = ", ".join(f"{part.name} on {part.kit.name}" for part in parts)
         raise PrimitiveError(f"{what} on {kit.name} cannot hold primitives of another kit: {found}")
@@ -301,7 +293,7 @@ def guard_ring(kit, around, kind="psub", name="ring", net=None):
 
     # Check the ring's net against the bodies inside
     if kind == "psub":
-        bodies = _ordered([part.substrate for part in parts if part.substrate])
+        bodies = ordered([part.substrate for part in parts if part.substrate])
         net = net or (bodies[0] if bodies else RAILS["VSS"])
         wrong = [part.name for part in parts if part.substrate and part.substrate != net]
     else:
@@ -383,7 +375,7 @@ def assemble(kit, parts, name):
     """
     parts = _check_parts(kit, parts, f"cell {name}")
     names = [part.name for part in parts]
-    doubled = _ordered([part for part in names if names.count(part) > 1])
+    doubled = ordered([part for part in names if names.count(part) > 1])
     if doubled:
         raise PrimitiveError(f"cell {name}: more than one primitive named {', '.join(doubled)}; give each its own name")
     if name in names:
@@ -416,7 +408,7 @@ def assemble(kit, parts, name):
             raise PrimitiveError(f"port {net1} of {part1} and port {net2} of {part2} rise too close together")
 
     # Stack one track for each net that several parts share
-    ports = _ordered([net for net, *_ in risers])
+    ports = ordered([net for net, *_ in risers])
     shared = [net for net in ports if sum(1 for other, *_ in risers if other == net) > 1]
     channel = max(part.bbox[3] for part in parts) + CHANNEL_CLEAR
     track_y = {net: channel + TRACK_WIDTH / 2 + i * TRACK_PITCH for i, net in enumerate(shared)}
@@ -446,7 +438,7 @@ def assemble(kit, parts, name):
         devices += part.devices
         for tag in part.tags:
             tags[f"{part.name}.{tag}"] = part.centroid(tag)
-    substrates = _ordered([part.substrate for part in parts if part.substrate])
+    substrates = ordered([part.substrate for part in parts if part.substrate])
     box = cell.dbbox()
     return Primitive(kit, name, "cell", layout, cell, ports, devices, (box.left, box.bottom, box.right, box.top),
                      pins, tags, substrate=substrates[0] if len(substrates) == 1 else None)
