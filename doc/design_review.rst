@@ -31,7 +31,10 @@ Findings
        a self-cascoded tail on the reference's gate line, 1.2 V input level.
      - The project's rows ``source_well_bias`` and ``tail_headroom`` in ``signoff/sos_sky130.toml``, simulated
        by the ``op_margin`` bench on the extracted OTA at every locked corner. The worst case is ss_cold_low
-       with 0.185 V of forward bias and 0.291 V of headroom (``signoff run signoff/sos_sky130.toml``).
+       with 0.185 V of forward bias and 0.291 V of headroom (``signoff run signoff/sos_sky130.toml``). In the
+       section the row ``inner_source_well_bias`` holds the same bias at the inner nodes with a 100 mV tone at
+       f0, through the ``inner_margin`` bench on the extracted section. Its worst case is 0.229 V at
+       ss_cold_low with f0 = 10 kHz (``signoff sim signoff/sos_sky130.toml inner_margin`` at each corner).
      - Met
    * - DR2
      - blocker
@@ -90,8 +93,8 @@ Findings
      - The arcs check and Liberty characterisation do not fit the CI hour.
      - Configurations run one after another, Liberty is committed, and the run list keeps measured times.
      - ``doc/ci_budget.rst`` lists each CI step and each check with its simulations and seconds. A fresh
-       clone of commit 08608b3 ran CI in 34 min 46 s, of which the unit tests took 15 min 6 s and the
-       section's sign-off 19 min 25 s. The arcs check is timed when Liberty lands, step 7.
+       clone of commit 97489d2 ran CI in 35 min 20 s, of which the unit tests took 16 min 15 s and the
+       section's sign-off 18 min 46 s. The arcs check is timed when Liberty lands, step 7.
      - Open (step 7)
    * - DR9
      - major

@@ -178,4 +178,6 @@ Limits of these figures
 The extracted netlist carries capacitance only, so the DC figures above match the schematic within 0.01 %.
 The margins cover the inputs at the tone's peaks with both wells equal. Near resonance the section's inner
 nodes swing more than the tone, and a well that drops further than 1.1 V takes the source-well forward bias
-past what this bench sees. The section's benches cover that case once the section exists.
+past what this bench sees. The section's inner_margin bench measures that case in place, on the extracted
+section with a 100 mV tone at f0. Its worst figure is 0.229 V, at ss_cold_low with f0 = 10 kHz (section
+datasheet, Source-well margin at the inner nodes).

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
+from layout_labels import top_labels
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -13,15 +13,6 @@ def run(*arguments, cwd=ROOT):
     print("python -m echolattice " + " ".join(arguments))
     return subprocess.run([sys.executable, "-m", "echolattice", *arguments], cwd=cwd,
                           capture_output=True, text=True, timeout=600)
-
-
-def top_labels(gds):
-    """The top cell's name and the texts on any of its layers."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    return top.name, {shape.text_string for index in layout.layer_indexes()
-                      for shape in top.shapes(index).each() if shape.is_text()}
 
 
 def test_build_ota_writes_layout_and_netlist(tmp_path):

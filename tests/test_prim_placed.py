@@ -7,10 +7,10 @@ import runpy
 import time
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from devicecount import counting_library
+from layout_labels import top_labels
 from echolattice import prim
 from echolattice.check import enclosure
 from echolattice.kit import Kit
@@ -40,14 +40,6 @@ def demo(first_calls, tmp_path_factory):
     return cell, gds, spice
 
 
-def labels_of(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    return top.name, {shape.text_string for index in layout.layer_indexes()
-                      for shape in top.shapes(index).each() if shape.is_text()}
-
-
 # First calls
 
 def test_first_calls_give_placed_primitives(first_calls):
@@ -73,7 +65,7 @@ def test_first_calls_give_placed_primitives(first_calls):
 def test_first_calls_label_their_ports(first_calls, tmp_path):
     for part in (first_calls["pair"], first_calls["mir"], first_calls["ring"]):
         gds, _ = part.write(tmp_path / part.name)
-        name, labels = labels_of(gds)
+        name, labels = top_labels(gds)
         print(f"{gds.name}: top cell {name}, labels {sorted(labels)}")
         assert name == part.name
         assert set(part.ports) <= labels
@@ -114,7 +106,7 @@ def test_demo_ring_encloses_diffusion(demo):
 
 def test_demo_pins_and_netlist(demo):
     cell, gds, spice = demo
-    name, labels = labels_of(gds)
+    name, labels = top_labels(gds)
     text = spice.read_text()
     print(f"{name}: labels {sorted(labels)}\n{text}")
     assert name == "prim_demo"
