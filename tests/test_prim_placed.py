@@ -159,6 +159,20 @@ def test_nwell_ring_refuses_nmos(first_calls):
     assert "mirror" in str(caught.value)
 
 
+def test_psub_ring_refuses_other_substrate_net(first_calls):
+    kit = first_calls["kit"]
+    other = prim.mirror(kit, ratio=(1, 2), l=8, dummies=1, rails={"VDD": "VDD", "VSS": "AVSS"}, name="mirror_avss")
+    with pytest.raises(PrimitiveError) as caught:
+        prim.guard_ring(kit, around=[other], kind="psub", net="VSS")
+    print(f"p-substrate ring on VSS around a mirror on AVSS: {caught.value}")
+    assert "substrate bodies of mirror_avss" in str(caught.value)
+
+    # Check the ring takes the mirror's net when none is given
+    ring = prim.guard_ring(kit, around=[other], kind="psub", name="ring_avss")
+    print(f"ring without a net: ports {ring.ports}")
+    assert ring.ports == ["AVSS"]
+
+
 @pytest.mark.parametrize("ratio", [(0, 1), (1, 0), (-1, 2), (1.5, 2), (1,), (1, 2, 3)])
 def test_mirror_refuses_bad_ratio(first_calls, ratio):
     with pytest.raises(PatternError) as caught:

@@ -289,7 +289,7 @@ def guard_ring(kit, around, kind="psub", name="ring", net=None):
     """
     if kind not in RING_KINDS:
         raise PrimitiveError(f"unknown ring kind {kind!r}; use one of {', '.join(RING_KINDS)}")
-    parts = _check_parts(kit, around, f"guard ring {name}")
+    parts = _check_parts(kit, around, f"guard_ring {name!r}")
 
     # Check the ring's net against the bodies inside
     if kind == "psub":
@@ -299,10 +299,12 @@ def guard_ring(kit, around, kind="psub", name="ring", net=None):
     else:
         net = net or RAILS["VDD"]
         wrong = [part.name for part in parts if part.well != net]
+    if wrong and kind == "psub":
+        raise PrimitiveError(f"guard_ring {name!r} on {net} would tie the substrate bodies of {', '.join(wrong)}, "
+                             f"which are on another net")
     if wrong:
-        needs = "bodies in the substrate" if kind == "psub" else "an n-well"
-        raise PrimitiveError(f"guard ring {name} on {net} would tie {', '.join(wrong)}, whose {needs} on another net "
-                             f"or on none")
+        raise PrimitiveError(f"guard_ring {name!r} on {net} would fill its hole with n-well under {', '.join(wrong)}, "
+                             f"which sit in no n-well of {net}")
 
     # Place the parts and draw around them
     _arrange(kit, parts)
@@ -373,7 +375,7 @@ def assemble(kit, parts, name):
     parts, so a NMOS primitive's VSS meets the VSS of a ring around it. Returns the cell
     as a primitive, whose write(folder) gives its GDS and its flat netlist.
     """
-    parts = _check_parts(kit, parts, f"cell {name}")
+    parts = _check_parts(kit, parts, f"assemble of {name!r}")
     names = [part.name for part in parts]
     doubled = ordered([part for part in names if names.count(part) > 1])
     if doubled:
