@@ -185,3 +185,59 @@ def test_kit_file_without_rules(tmp_path, monkeypatch):
         Kit("nokit")
     print(f"nokit: {caught.value}")
     assert "rules" in str(caught.value)
+
+
+# Contact stack and device lines
+
+def test_contact_stacks():
+    expected = {"sky130A": (["licon", "mcon"], ["li1", "met1"], "tap", 0.33, ("psdm", "nsdm")),
+                "ihp-sg13g2": (["cont"], ["met1"], "diff", 0.26, ("psd", ""))}
+    for name, (cuts, conductors, tap, strap, implants) in expected.items():
+        kit = Kit(name)
+        stack = kit.contacts()
+        print(f"{name}: cuts {[cut.layer for cut in stack.cuts]} on {stack.conductors}, tap {stack.tap}, "
+              f"strap {stack.strap(kit):.3f} um, implants {stack.kind('psub').implant!r} and {stack.kind('nwell').implant!r}")
+        assert [cut.layer for cut in stack.cuts] == cuts
+        assert stack.conductors == conductors
+        assert stack.tap == tap
+        assert stack.strap(kit) == pytest.approx(strap)
+        assert (stack.kind("psub").implant, stack.kind("nwell").implant) == implants
+
+
+def test_ihp_strap_from_rules():
+    kit = Kit("ihp-sg13g2")
+    stack = kit.contacts()
+    cut = stack.first
+    print(f"ihp-sg13g2: Cont {cut.size} um, Metal1 enclosure {cut.enclose} um, Activ enclosure {stack.tap_enclose} um")
+    assert stack.strap(kit) == pytest.approx(cut.size + 2 * cut.enclose)
+    assert kit.rule("tap_width") >= cut.size + 2 * stack.tap_enclose
+
+
+def test_kit_file_without_contact_table(tmp_path, monkeypatch):
+    text = (kit_module.KIT_DIR / "sky130A.toml").read_text()
+    text = text.replace('name = "sky130A"', 'name = "nokit"').replace('stack = [["licon", "li1"], ["mcon", "met1"]]', "")
+    (tmp_path / "nokit.toml").write_text(text)
+    monkeypatch.setattr(kit_module, "KIT_DIR", tmp_path)
+    kit = Kit("nokit")
+    with pytest.raises(KitError) as caught:
+        kit.contacts()
+    print(f"nokit without a contact stack: {caught.value}")
+    assert "contact" in str(caught.value)
+
+
+def test_device_lines():
+    lines = {name: Kit(name).mos_params(4, 0.5, 2, 3) for name in KITS}
+    print(f"device lines: {lines}")
+    assert lines["sky130A"] == "W=4 L=0.5 nf=2 m=3"
+    assert lines["ihp-sg13g2"] == "w=4u l=0.5u ng=2 m=3"
+
+
+@pytest.mark.parametrize("name", sorted(KITS))
+def test_device_kind(name):
+    kit = Kit(name)
+    for kind in ("pmos", "nmos", "cap"):
+        assert kit.device_kind(kit.device_name(kind)) == kind
+    with pytest.raises(KitError) as caught:
+        kit.device_kind("nomodel")
+    print(f"{name}: {caught.value}")
+    assert "nomodel" in str(caught.value)

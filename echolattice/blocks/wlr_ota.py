@@ -26,8 +26,11 @@ PMOS_ROWS = ("XPB1", "XPB2", "XPR1", "XPR2", "XPT1", "XPT2", "XPM1", "XPC1", "XP
 SUPPLY_FOLLOWERS = ("IB", "NB", "NR", "NT", "PG", "PM1", "PM2")
 
 
-def _kind(model):
-    return "pmos" if "pfet" in model else "nmos"
+def _kind(kit, model):
+    kind = kit.device_kind(model)
+    if kind not in ("pmos", "nmos"):
+        raise ValueError(f"{model} is the kit's {kind}, not a MOS device")
+    return kind
 
 
 def _rows_for(kit, library, sizes, names, rails, limit):
@@ -36,7 +39,7 @@ def _rows_for(kit, library, sizes, names, rails, limit):
     counts = {}
     for name in names:
         item = sizes[name]
-        cell = library.mos(_kind(item["model"]), item["w"], item["l"], item["nf"])
+        cell = library.mos(_kind(kit, item["model"]), item["w"], item["l"], item["nf"])
         devices[name] = library.get(cell)
         counts[name] = item["mult"]
     total = sum((devices[n].width + GAP) * counts[n] for n in names)
@@ -57,7 +60,7 @@ def _one_row(kit, devices, sizes, share, rails):
     for name in order:
         d, g, s, _ = sizes[name]["nets"]
         units.append(Unit(devices[name], s, d, g, name=name, tag=name))
-    rail = rails["VDD"] if _kind(sizes[order[0]]["model"]) == "pmos" else rails["VSS"]
+    rail = rails["VDD"] if _kind(kit, sizes[order[0]]["model"]) == "pmos" else rails["VSS"]
     left = Unit(units[0].device, rail, rail, rail, name="dummy", tag="dummy")
     right = Unit(units[-1].device, rail, rail, rail, name="dummy", tag="dummy")
     return make_row(kit, [left] + units + [right])
@@ -96,7 +99,7 @@ def draw(kit, netlist, library):
 
     # Request every device, then draw them in one Magic run
     for name, item in sizes.items():
-        library.mos(_kind(item["model"]), item["w"], item["l"], item["nf"])
+        library.mos(_kind(kit, item["model"]), item["w"], item["l"], item["nf"])
     library.build()
 
     # Fold every group to the width of the input pair's rows

@@ -80,6 +80,20 @@ def layer_region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def tap_region(layout, cell, layer, marks):
+    """Taps of every kind: shapes on the tap layer within all the layers their kind lies inside and out of the rest."""
+    drawn = layer_region(layout, cell, layer)
+    taps = db.Region()
+    for inside, outside in marks.values():
+        kind = drawn.dup()
+        for mark in inside:
+            kind &= layer_region(layout, cell, mark)
+        for mark in outside:
+            kind -= layer_region(layout, cell, mark)
+        taps += kind
+    return taps.merged()
+
+
 def guard_labels(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -282,12 +296,12 @@ def longest_gap(hull, hole, contacts):
     return best
 
 
-def judge_contacts(ring, licon, limit, place):
+def judge_contacts(ring, cuts, limit, place):
     hull, hole = hull_and_hole(ring.polygon)
     if not (hull.is_box() and hole.is_box()):
         return [f"ring {ring.name}: tap {place.box(hull.bbox())} is not a rectangular ring, so its contact gap cannot be judged"]
 
-    over_tap = licon & db.Region(ring.polygon)
+    over_tap = cuts & db.Region(ring.polygon)
     contacts = [polygon.bbox() for polygon in over_tap.each()]
     sides, perimeter = centre_sides(hull.bbox(), hole.bbox())
     length, start, end = longest_gap(hull.bbox(), hole.bbox(), contacts)
@@ -312,7 +326,12 @@ def check(gds, kit_name="sky130A", cell_name=None, all_guarded=False):
     """Judge one cell. Returns (faults, summary) or raises CannotJudge."""
     try:
         kit = Kit(kit_name)
-        layers = {key: kit.layer(key) for key in ("tap", "diff", "poly", "licon", "text")}
+        stack = kit.contacts()
+        layers = {key: kit.layer(key) for key in ("diff", "poly", "text")}
+        layers["tap"] = kit.layer(stack.tap)
+        layers["cut"] = kit.layer(stack.first.layer)
+        marks = {name: (tuple(kit.layer(key) for key in kind.inside), tuple(kit.layer(key) for key in kind.outside))
+                 for name, kind in stack.kinds.items()}
         tap_distance = kit.rule("tap_distance")
         tap_width = kit.rule("tap_width")
     except KitError as error:
@@ -323,11 +342,11 @@ def check(gds, kit_name="sky130A", cell_name=None, all_guarded=False):
     place = Place(layout.dbu)
 
     # Read the drawn layers
-    tap = layer_region(layout, cell, layers["tap"])
     diff = layer_region(layout, cell, layers["diff"])
     poly = layer_region(layout, cell, layers["poly"])
-    licon = layer_region(layout, cell, layers["licon"])
+    cuts = layer_region(layout, cell, layers["cut"])
     labels = guard_labels(layout, cell, layers["text"])
+    tap = tap_region(layout, cell, layers["tap"], marks)
 
     # Find the rings
     taps = list(tap.each())
@@ -354,7 +373,7 @@ def check(gds, kit_name="sky130A", cell_name=None, all_guarded=False):
     limit = round(tap_distance / layout.dbu)
     for ring in rings:
         if ring.polygon.holes() == 1:
-            faults += judge_contacts(ring, licon, limit, place)
+            faults += judge_contacts(ring, cuts, limit, place)
 
     # Summarise
     parts = []

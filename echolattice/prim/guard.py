@@ -30,40 +30,46 @@ def _contacts(canvas, size, space, start, stop, fixed, horizontal, layer):
         canvas.square(layer, x, y, size)
 
 
+def _implant(canvas, rules, implant, x1, y1, x2, y2):
+    """Cover a tap with its kind's implant, where the kit draws one."""
+    if implant:
+        enclose = rules["implant_enclose"]
+        canvas.rect(implant, x1 - enclose, y1 - enclose, x2 + enclose, y2 + enclose)
+
+
 def tap_strip(kit, canvas, x1, x2, y, kind="psub"):
     """Horizontal tap strip with contacts and a metal1 strap, centred on y."""
     rules = kit.rules
+    stack = kit.contacts()
     width = rules["tap_width"]
-    implant = "psdm" if kind == "psub" else "nsdm"
-    enclose = rules["implant_enclose"]
-    canvas.rect("tap", x1, y - width / 2, x2, y + width / 2)
-    canvas.rect(implant, x1 - enclose, y - width / 2 - enclose, x2 + enclose, y + width / 2 + enclose)
-    strap = rules["licon_size"] + 2 * rules["li1_enclose_licon"]
-    start, stop = x1 + rules["licon_tap_enclose"], x2 - rules["licon_tap_enclose"]
-    canvas.rect("li1", start, y - strap / 2, stop, y + strap / 2)
-    canvas.rect("met1", start, y - strap / 2, stop, y + strap / 2)
-    inset = rules["met1_enclose_mcon"]
-    _contacts(canvas, rules["licon_size"], rules["licon_space"], start + inset, stop - inset, y, True, "licon")
-    _contacts(canvas, rules["mcon_size"], rules["mcon_space"], start + inset, stop - inset, y, True, "mcon")
+    canvas.rect(stack.tap, x1, y - width / 2, x2, y + width / 2)
+    _implant(canvas, rules, stack.kind(kind).implant, x1, y - width / 2, x2, y + width / 2)
+    strap = stack.strap(kit)
+    start, stop = x1 + stack.tap_enclose, x2 - stack.tap_enclose
+    for conductor in stack.conductors:
+        canvas.rect(conductor, start, y - strap / 2, stop, y + strap / 2)
+    inset = stack.top.enclose
+    for cut in stack.cuts:
+        _contacts(canvas, cut.size, cut.space, start + inset, stop - inset, y, True, cut.layer)
 
 
 def draw_ring(kit, canvas, around, kind="psub", name="ring", net="VSS"):
     """Draw a closed tap ring whose hole is the box `around` (x1, y1, x2, y2) in um.
 
-    Each side is drawn on its own: tap, contacts, li1 and a metal1 strap, with the
-    implant of its kind. kind="nwell" draws an n-tap ring and fills its inside with
-    n-well, so PMOS devices placed inside share that well.
+    Each side is drawn on its own: tap, contacts and a strap on every conductor of the
+    kit's contact stack up to metal1, with the implant of its kind. kind="nwell" draws an
+    n-tap ring and fills its inside with n-well, so PMOS devices placed inside share that well.
     """
     if kind not in RING_KINDS:
         raise ValueError(f"unknown ring kind {kind!r}; use one of {', '.join(RING_KINDS)}")
     rules = kit.rules
+    stack = kit.contacts()
     width = rules["tap_width"]
     x1, y1, x2, y2 = around
     if x2 - x1 <= 0 or y2 - y1 <= 0:
         raise ValueError(f"ring {name}: empty area {around}")
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
-    implant = "psdm" if kind == "psub" else "nsdm"
-    enclose = rules["implant_enclose"]
+    implant = stack.kind(kind).implant
 
     # Side extents: horizontal sides span the full width
     extents = {
@@ -72,31 +78,29 @@ def draw_ring(kit, canvas, around, kind="psub", name="ring", net="VSS"):
         "left": (outer[0], y1, x1, y2),
         "right": (x2, y1, outer[2], y2),
     }
-    licon, licon_space = rules["licon_size"], rules["licon_space"]
-    mcon, mcon_space = rules["mcon_size"], rules["mcon_space"]
-    strap = licon + 2 * rules["li1_enclose_licon"]
+    strap = stack.strap(kit)
+    inset = stack.top.enclose
     for side, (sx1, sy1, sx2, sy2) in extents.items():
         horizontal = side in ("bottom", "top")
 
         # Draw tap and implant
-        canvas.rect("tap", sx1, sy1, sx2, sy2)
-        canvas.rect(implant, sx1 - enclose, sy1 - enclose, sx2 + enclose, sy2 + enclose)
+        canvas.rect(stack.tap, sx1, sy1, sx2, sy2)
+        _implant(canvas, rules, implant, sx1, sy1, sx2, sy2)
 
-        # Draw contacts, li1 and strap along the side
+        # Draw contacts and straps along the side
         if horizontal:
             middle = (sy1 + sy2) / 2
-            start, stop = sx1 + rules["licon_tap_enclose"], sx2 - rules["licon_tap_enclose"]
-            canvas.rect("li1", start, middle - strap / 2, stop, middle + strap / 2)
-            canvas.rect("met1", start, middle - strap / 2, stop, middle + strap / 2)
+            start, stop = sx1 + stack.tap_enclose, sx2 - stack.tap_enclose
+            for conductor in stack.conductors:
+                canvas.rect(conductor, start, middle - strap / 2, stop, middle + strap / 2)
         else:
             middle = (sx1 + sx2) / 2
             start, stop = sy1 - width / 2, sy2 + width / 2
-            canvas.rect("li1", middle - strap / 2, start, middle + strap / 2, stop)
-            canvas.rect("met1", middle - strap / 2, start, middle + strap / 2, stop)
-            start, stop = sy1 + licon_space, sy2 - licon_space
-        inset = rules["met1_enclose_mcon"]
-        _contacts(canvas, licon, licon_space, start + inset, stop - inset, middle, horizontal, "licon")
-        _contacts(canvas, mcon, mcon_space, start + inset, stop - inset, middle, horizontal, "mcon")
+            for conductor in stack.conductors:
+                canvas.rect(conductor, middle - strap / 2, start, middle + strap / 2, stop)
+            start, stop = sy1 + stack.first.space, sy2 - stack.first.space
+        for cut in stack.cuts:
+            _contacts(canvas, cut.size, cut.space, start + inset, stop - inset, middle, horizontal, cut.layer)
 
     # Fill the well of an n-tap ring
     if kind == "nwell":

@@ -59,9 +59,10 @@ class DeviceGroup:
     source: str
     body: str
 
-    def line(self):
+    def line(self, kit):
+        """The group's device line, with the parameter names and units of the kit's models."""
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
-                f"W={self.w:g} L={self.l:g} nf={self.nf} m={self.count}")
+                f"{kit.mos_params(self.w, self.l, self.nf, self.count)}")
 
 
 @dataclass
@@ -121,7 +122,7 @@ class Primitive:
             if group.body not in ports and group.body in (self.substrate, self.well):
                 ports.append(group.body)
         lines = [f"* {self.name}, written by echolattice", f".subckt {self.name} {' '.join(ports)}"]
-        lines += [group.line() for group in self.devices]
+        lines += [group.line(self.kit) for group in self.devices]
         lines.append(".ends")
         return "\n".join(lines) + "\n"
 
@@ -239,8 +240,9 @@ def _part_space(kit):
 
 
 def _ring_space(kit):
-    """Space from the primitives' box to a ring's tap, clear of their wells and diffusion by the implant too."""
-    clear = max(kit.rule(key) for key in ("nwell_space_ndiff", "diff_space", "li1_space", "met1_space"))
+    """Space from the primitives' box to a ring's tap, clear of their wells, diffusion and straps by the implant too."""
+    conductors = [f"{conductor}_space" for conductor in kit.contacts().conductors]
+    clear = max(kit.rule(key) for key in ["nwell_space_ndiff", "diff_space"] + conductors)
     return kit.snap(clear + kit.rule("implant_enclose") + kit.grid)
 
 
@@ -318,7 +320,7 @@ def guard_ring(kit, around, kind="psub", name="ring", net=None):
 
     # Label the ring's net on its top left corner
     width = kit.rule("tap_width")
-    strap = kit.rule("licon_size") + 2 * kit.rule("li1_enclose_licon")
+    strap = kit.contacts().strap(kit)
     x, y = ring.outer[0] + width / 2, ring.outer[3] - width / 2
     canvas.pin("met1", net, x - strap / 2, y - strap / 2, x + strap / 2, y + strap / 2)
     box = cell.dbbox()

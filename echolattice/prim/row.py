@@ -128,24 +128,27 @@ def draw_row(kit, canvas, layout, row, y):
 
         # Add tap and well for an island unit
         if unit.island:
+            stack = kit.contacts()
             tx1, ty1, tx2, ty2 = island_tap(device, kit)
-            canvas.rect("tap", x + tx1, y + ty1, x + tx2, y + ty2)
-            grow = rules["implant_enclose"]
-            canvas.rect("nsdm", x + tx1 - grow, y + ty1 - grow, x + tx2 + grow, y + ty2 + grow)
+            canvas.rect(stack.tap, x + tx1, y + ty1, x + tx2, y + ty2)
+            implant = stack.kind("nwell").implant
+            if implant:
+                grow = rules["implant_enclose"]
+                canvas.rect(implant, x + tx1 - grow, y + ty1 - grow, x + tx2 + grow, y + ty2 + grow)
             well = rules["nwell_enclose_ntap"]
             canvas.rect("nwell", x + device.bbox[0], y + ty1 - well, x + device.bbox[2], y + device.bbox[1] + 0.1)
             middle = y + (ty1 + ty2) / 2
-            strap = rules["licon_size"] + 2 * rules["li1_enclose_licon"]
-            canvas.rect("li1", x + tx1 + 0.04, middle - strap / 2, x + tx2 - 0.04, middle + strap / 2)
-            canvas.rect("met1", x + tx1 + 0.04, middle - strap / 2, x + tx2 - 0.04, middle + strap / 2)
-            _contact_row(canvas, rules, x + tx1 + rules["licon_tap_enclose"], x + tx2 - rules["licon_tap_enclose"], middle)
+            strap = stack.strap(kit)
+            for conductor in stack.conductors:
+                canvas.rect(conductor, x + tx1 + 0.04, middle - strap / 2, x + tx2 - 0.04, middle + strap / 2)
+            _contact_row(canvas, stack, x + tx1 + stack.tap_enclose, x + tx2 - stack.tap_enclose, middle)
 
 
-def _contact_row(canvas, rules, start, stop, y):
-    for layer, size, space in (("licon", rules["licon_size"], rules["licon_space"]), ("mcon", rules["mcon_size"], rules["mcon_space"])):
-        pitch = size + space
-        count = int((stop - start - size) // pitch) + 1
-        used = size + (count - 1) * pitch
-        first = start + (stop - start - used) / 2 + size / 2
+def _contact_row(canvas, stack, start, stop, y):
+    for cut in stack.cuts:
+        pitch = cut.size + cut.space
+        count = int((stop - start - cut.size) // pitch) + 1
+        used = cut.size + (count - 1) * pitch
+        first = start + (stop - start - used) / 2 + cut.size / 2
         for i in range(count):
-            canvas.square(layer, first + i * pitch, y, size)
+            canvas.square(cut.layer, first + i * pitch, y, cut.size)
