@@ -1,6 +1,7 @@
 """Guard ring layouts for the enclosure tests"""
 
 import math
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -17,6 +18,36 @@ NWELL = (64, 20)
 RING_WIDTH = 0.41
 CONTACT = 0.17
 PITCH = 1.0
+
+
+@dataclass(frozen=True)
+class RingKit:
+    """Layers and sizes of one kit's test rings.
+
+    implants maps a ring kind to its implant layer, or to None where the kit draws
+    none. With frame set the implant covers the ring's tap only, else the whole ring.
+    """
+
+    tap: tuple
+    diff: tuple
+    poly: tuple
+    contact: tuple
+    label: tuple
+    nwell: tuple
+    implants: dict
+    width: float
+    contact_size: float
+    implant_grow: float
+    well_grow: float
+    frame: bool
+
+
+SKY130 = RingKit(TAP, DIFF, POLY, LICON, LABEL, NWELL, {"psub": PSDM, "nwell": NSDM}, RING_WIDTH, CONTACT,
+                 0.125, 0.18, False)
+
+# On ihp-sg13g2 a tap is Activ: under pSD outside NWell for the substrate, in NWell with no pSD for the well.
+IHP = RingKit((1, 0), (1, 0), (5, 0), (6, 0), (63, 0), (31, 0), {"psub": (14, 0), "nwell": None}, 0.36, 0.16,
+              0.03, 0.24, True)
 OUTER = (0.0, 0.0, 40.0, 30.0)
 ALL_SIDES = ("bottom", "right", "top", "left")
 
@@ -55,7 +86,7 @@ def point_on_line(corners, distance):
     return x0, y1 - distance
 
 
-def spaced_contacts(perimeter, gaps=(), pitch=PITCH):
+def spaced_contacts(perimeter, gaps=(), pitch=PITCH, size=CONTACT):
     """Lower contact edges in nm along the centre line.
 
     Each gap is (start, length) in um, a clear stretch from the end of one
@@ -63,7 +94,7 @@ def spaced_contacts(perimeter, gaps=(), pitch=PITCH):
     and wrap to its start. Elsewhere no clear stretch exceeds pitch less the
     contact size.
     """
-    size = nm(CONTACT)
+    size = nm(size)
     step = nm(pitch)
     clear = sorted((nm(start), nm(start) + nm(length)) for start, length in gaps)
     if not clear:
@@ -86,7 +117,8 @@ def spaced_contacts(perimeter, gaps=(), pitch=PITCH):
 class RingLayout:
     """A flat test layout with one top cell, written with klayout.db."""
 
-    def __init__(self, cell="TOP"):
+    def __init__(self, cell="TOP", kit=SKY130):
+        self.kit = kit
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(cell)
@@ -96,11 +128,16 @@ class RingLayout:
         target.shapes(self.layout.layer(*layer)).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
 
     def ring(self, outer=OUTER, name="core", kind="psub", sides=ALL_SIDES, gaps=(), contacts=True,
-             cuts=(), extra_tap=(), label=None, cell=None):
-        """Draw a guard ring as four tap rectangles with contacts, implant and label."""
+             cuts=(), extra_tap=(), label=None, cell=None, implant=True, well=None):
+        """Draw a guard ring as four tap rectangles with contacts, implant and label.
+
+        implant=False leaves out the kind's implant. well overrides whether the ring
+        sits in n-well, which by default only an nwell ring does.
+        """
+        kit = self.kit
         target = self.top if cell is None else cell
         x0, y0, x1, y1 = outer
-        w = RING_WIDTH
+        w = kit.width
         rectangles = {
             "bottom": (x0, y0, x1, y0 + w),
             "top": (x0, y1 - w, x1, y1),
@@ -116,43 +153,48 @@ class RingLayout:
             tap.insert(db.Box(*(nm(value) for value in extra)))
         for cut in cuts:
             tap -= db.Region(db.Box(*(nm(value) for value in cut)))
-        target.shapes(self.layout.layer(*TAP)).insert(tap)
+        target.shapes(self.layout.layer(*kit.tap)).insert(tap)
 
         # Place the contacts along the centre line
         if contacts:
-            corners, perimeter = centre_line(outer)
-            half = nm(CONTACT) // 2
-            for edge in spaced_contacts(perimeter, gaps):
+            corners, perimeter = centre_line(outer, w)
+            half = nm(kit.contact_size) // 2
+            for edge in spaced_contacts(perimeter, gaps, size=kit.contact_size):
                 x, y = point_on_line(corners, (edge + half) % perimeter)
-                target.shapes(self.layout.layer(*LICON)).insert(db.Box(x - half, y - half, x + half, y + half))
+                target.shapes(self.layout.layer(*kit.contact)).insert(db.Box(x - half, y - half, x + half, y + half))
 
         # Cover with implant and well
-        implant = db.Region(db.Box(*(nm(value) for value in outer))).sized(nm(0.125))
-        if kind == "nwell":
-            target.shapes(self.layout.layer(*NSDM)).insert(implant)
-            target.shapes(self.layout.layer(*NWELL)).insert(implant.sized(nm(0.18)))
-        else:
-            target.shapes(self.layout.layer(*PSDM)).insert(implant)
+        box = db.Region(db.Box(*(nm(value) for value in outer)))
+        cover = box.sized(nm(kit.implant_grow))
+        if kit.frame:
+            hole = db.Region(db.Box(*(nm(value) for value in (x0 + w, y0 + w, x1 - w, y1 - w))))
+            cover -= hole.sized(-nm(kit.implant_grow))
+        layer = kit.implants[kind]
+        if implant and layer is not None:
+            target.shapes(self.layout.layer(*layer)).insert(cover)
+        in_well = kind == "nwell" if well is None else well
+        if in_well:
+            target.shapes(self.layout.layer(*kit.nwell)).insert(box.sized(nm(kit.implant_grow + kit.well_grow)))
 
         # Label the lower-left corner
         text = f"guard:{name}:{kind}" if label is None else label
         if text:
-            target.shapes(self.layout.layer(*LABEL)).insert(db.Text(text, db.Trans(db.Point(nm(x0), nm(y0)))))
+            target.shapes(self.layout.layer(*kit.label)).insert(db.Text(text, db.Trans(db.Point(nm(x0), nm(y0)))))
 
     def device(self, x0, y0, x1, y1, cell=None):
         """Draw a diffusion with one poly gate across its middle."""
         middle = (x0 + x1) / 2
-        self.box(DIFF, x0, y0, x1, y1, cell)
-        self.box(POLY, middle - 0.25, y0 - 0.13, middle + 0.25, y1 + 0.13, cell)
+        self.box(self.kit.diff, x0, y0, x1, y1, cell)
+        self.box(self.kit.poly, middle - 0.25, y0 - 0.13, middle + 0.25, y1 + 0.13, cell)
 
     def write(self, path):
         self.layout.write(str(path))
         return path
 
 
-def closed_ring(path, **ring):
+def closed_ring(path, kit=SKY130, **ring):
     """The passing case: one closed ring with one device well inside."""
-    layout = RingLayout()
+    layout = RingLayout(kit=kit)
     layout.ring(**ring)
     layout.device(10.0, 10.0, 14.0, 12.0)
     return layout.write(path)
