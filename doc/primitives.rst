@@ -121,8 +121,28 @@ Call                                                  Reason
 ``assemble`` of two parts with one name               each part needs its own cell name
 ====================================================  ============================================================
 
-On ihp-sg13g2 every primitive call stops with a ``DeviceError`` that says that the kit has no device layer yet,
-because echolattice does not run its KLayout PCells so far.
+Second kit
+----------
+
+The same calls run on ihp-sg13g2 with ``Kit("ihp-sg13g2")``, and ``prim_demo`` builds on it with
+``--kit ihp-sg13g2``. The devices come from the kit's SG13_dev PCells, each with a contacted poly pad at the
+bottom of every finger, so the rows join their gates as on sky130A. No primitive names a layer of either kit.
+They draw taps and contacts through the kit file's ``[contact]`` table, which lists the cuts from diffusion up
+to metal1 with the conductor over each, and gives the tap layer and the implant of each tap kind. A cut's size,
+space and enclosure are the rules ``CUT_size``, ``CUT_space`` and ``CONDUCTOR_enclose_CUT`` in ``[rules]``.
+
+============================  ===========================  ==========================================
+Kit file entry                sky130A                      ihp-sg13g2
+============================  ===========================  ==========================================
+contact stack                 licon under li1, mcon        Cont under Metal1
+                              under met1
+tap layer                     tap                          Activ, which device diffusion shares
+substrate tap implant         psdm                         pSD
+well tap implant              nsdm                         none, the tap is Activ in NWell
+device line parameters        ``W= L= nf= m=`` in um       ``w=..u l=..u ng= m=``
+============================  ===========================  ==========================================
+
+The ``[netlist]`` table names the parameters and their unit on each device line of ``spice()``.
 
 Demonstration cell
 ------------------
@@ -133,7 +153,8 @@ primitives on their own as well as inside the OTA. You build it with ::
 
     make prim-demo KIT=sky130A
 
-or ``python -m echolattice build prim-demo --kit sky130A``, which writes ``build/sky130A/prim_demo/``.
+or ``python -m echolattice build prim-demo --kit sky130A``, which writes ``build/sky130A/prim_demo/``. With
+``KIT=ihp-sg13g2`` it writes ``build/ihp-sg13g2/prim_demo/``, which ``signoff/sos_sg13g2.toml`` signs off.
 
 =====  ================================================================
 Port   Function
