@@ -121,8 +121,8 @@ Call                                                  Reason
 ``assemble`` of two parts with one name               each part needs its own cell name
 ====================================================  ============================================================
 
-On ihp-sg13g2 every primitive call stops with a ``DeviceError`` that says that the kit has no device layer yet,
-because echolattice does not run its KLayout PCells so far.
+On ihp-sg13g2 the device layer draws the kit's KLayout PCells, but every primitive call still stops with a
+``KitError`` that names the first rule the kit file does not give yet.
 
 Demonstration cell
 ------------------

@@ -1,17 +1,18 @@
-"""Device library that counts its Magic runs"""
+"""Device library that counts its generator runs"""
 
 from echolattice.devices import DeviceLibrary
 
 
 def counting_library(kit, folder):
-    """A device library that records the cells of every Magic run it makes."""
+    """A device library that records the cells of every generator run it makes, Magic or KLayout."""
     library = DeviceLibrary(kit, root=folder)
     runs = []
-    run_magic = library._run_magic
+    name = f"_run_{kit.device_source}"
+    run = getattr(library, name)
 
     def counted(missing):
         runs.append(sorted(missing))
-        run_magic(missing)
+        run(missing)
 
-    library._run_magic = counted
+    setattr(library, name, counted)
     return library, runs

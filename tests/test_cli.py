@@ -59,10 +59,10 @@ def test_build_prim_demo_writes_cell(tmp_path):
     assert {"S", "DA", "DB", "GA", "GB", "VDD", "REF", "OUT", "VSS"} <= labels
 
 
-def test_prim_demo_on_ihp_names_missing_device_layer(tmp_path):
+def test_prim_demo_on_ihp_names_missing_rule(tmp_path):
     result = run("build", "prim-demo", "--kit", "ihp-sg13g2", "--root", str(tmp_path))
     print(result.stdout + result.stderr)
     assert result.returncode == 1
-    assert "ihp-sg13g2 has no device layer" in result.stderr
+    assert "kit ihp-sg13g2 has no rule" in result.stderr
     assert "Traceback" not in result.stderr
     assert not (tmp_path / "ihp-sg13g2").exists()

@@ -11,9 +11,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from echolattice.devices.terminals import find_plates, find_terminals
+from echolattice.devices.pads import PadError, add_gate_pads
+from echolattice.devices.terminals import TerminalError, find_plates, find_terminals
 
-MAGIC_TIMEOUT_S = 600
+GENERATOR_TIMEOUT_S = 600
+GENERATORS = ("magic", "klayout")
+DRAW_SCRIPT = Path(__file__).with_name("klayout_draw.py")
+OUTPUT_LINES = 15
 
 
 class DeviceError(ValueError):
@@ -52,6 +56,10 @@ class Device:
         return target
 
 
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
 def _check_params(kit, kind, w, l, nf, guard):
     try:
         model = kit.device_name(kind)
@@ -60,14 +68,16 @@ def _check_params(kit, kind, w, l, nf, guard):
     if kind not in ("pmos", "nmos"):
         raise DeviceError(f"unknown MOS kind {kind!r}; use pmos or nmos")
     limits = kit.limits.get(kind, {})
-    if not isinstance(nf, int) or nf < 1:
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
         raise DeviceError(f"{model}: finger count must be a positive integer, got {nf!r}")
-    if l <= 0:
-        raise DeviceError(f"{model}: length must be positive, got {l} um")
-    if w <= 0:
-        raise DeviceError(f"{model}: width must be positive, got {w} um")
+    if not _is_number(l) or l <= 0:
+        raise DeviceError(f"{model}: length must be a positive number of um, got {l!r}")
+    if not _is_number(w) or w <= 0:
+        raise DeviceError(f"{model}: width must be a positive number of um, got {w!r}")
     if l < limits.get("l_min", 0):
         raise DeviceError(f"{model}: length {l} um is below the kit's minimum {limits['l_min']} um")
+    if l > limits.get("l_max", float("inf")):
+        raise DeviceError(f"{model}: length {l} um is above the kit's maximum {limits['l_max']} um")
     if w / nf < limits.get("w_min", 0):
         raise DeviceError(f"{model}: finger width {w / nf:.3f} um is below the kit's minimum {limits['w_min']} um")
     if guard not in (0, 1):
@@ -76,11 +86,14 @@ def _check_params(kit, kind, w, l, nf, guard):
 
 
 class DeviceLibrary:
-    """Cache of device GDS files under build/devices/KIT, filled by one Magic batch per build."""
+    """Cache of device GDS files under build/devices/KIT, filled by one generator batch per build.
+
+    The kit's device_source picks the generator: Magic's draw procedures or KLayout PCells.
+    """
 
     def __init__(self, kit, root="build/devices"):
-        if kit.device_source != "magic":
-            raise DeviceError(f"kit {kit.name} draws devices with {kit.device_source}, which this library does not run yet")
+        if kit.device_source not in GENERATORS:
+            raise DeviceError(f"kit {kit.name} draws devices with {kit.device_source}, which this library does not run")
         self.kit = kit
         self.root = Path(root).resolve() / kit.name
         self.pending = {}
@@ -92,9 +105,15 @@ class DeviceLibrary:
         w = self.kit.snap(w)
         l = self.kit.snap(l)
         finger_w = self.kit.snap(w / nf)
-        # Draw gate contacts at the bottom only, because rows join only those and a lone top pad
-        # on a short gate is below the metal1 minimum area.
-        params = {"model": model, "w": finger_w, "l": l, "nf": nf, "guard": guard, "topc": 0}
+        if self.kit.device_source == "magic":
+            # Draw gate contacts at the bottom only, because rows join only those and a lone top pad
+            # on a short gate is below the metal1 minimum area.
+            params = {"model": model, "w": finger_w, "l": l, "nf": nf, "guard": guard, "topc": 0}
+        else:
+            if guard:
+                raise DeviceError(f"{model}: the kit's PCell draws no guard ring, so guard must be 0")
+            params = {"model": model, "pcell": self._pcell(kind), "w": finger_w, "l": l, "nf": nf,
+                      "gate_pad": self._gate_pad()}
         key = hashlib.sha1(json.dumps(params, sort_keys=True).encode()).hexdigest()[:10]
         short = "pfet" if kind == "pmos" else "nfet"
         cell = f"{short}_w{_tag(w)}_l{_tag(l)}_nf{nf}_{key}"
@@ -110,18 +129,22 @@ class DeviceLibrary:
                 raise DeviceError(f"{model}: {name} must be a positive number of um, got {value!r}")
             if not limits.get("side_min", 0) <= value <= limits.get("side_max", float("inf")):
                 raise DeviceError(f"{model}: {name} {value} um lies outside the kit's {limits['side_min']} um to {limits['side_max']} um")
-        params = {"model": model, "w": self.kit.snap(w), "l": self.kit.snap(l), "nx": 1, "ny": 1}
+        if self.kit.device_source == "magic":
+            params = {"model": model, "w": self.kit.snap(w), "l": self.kit.snap(l), "nx": 1, "ny": 1}
+        else:
+            params = {"model": model, "pcell": self._pcell("cap"), "w": self.kit.snap(w), "l": self.kit.snap(l)}
         key = hashlib.sha1(json.dumps(params, sort_keys=True).encode()).hexdigest()[:10]
         cell = f"mim_w{_tag(params['w'])}_l{_tag(params['l'])}_{key}"
         self.pending[cell] = ("cap", params)
         return cell
 
     def build(self):
-        """Generate every requested device not yet cached, in one Magic process."""
+        """Generate every requested device not yet cached, in one generator process."""
         self.root.mkdir(parents=True, exist_ok=True)
         missing = {cell: item for cell, item in self.pending.items() if not (self.root / f"{cell}.gds").is_file()}
         if missing:
-            self._run_magic(missing)
+            runners = {"magic": self._run_magic, "klayout": self._run_klayout}
+            runners[self.kit.device_source](missing)
         for cell, (kind, params) in self.pending.items():
             if cell not in self.devices:
                 self.devices[cell] = self._load(cell, kind, params)
@@ -132,8 +155,20 @@ class DeviceLibrary:
             self.build()
         return self.devices[cell]
 
-    def _load(self, cell, kind, params):
-        path = self.root / f"{cell}.gds"
+    def _pcell(self, kind):
+        pcells = self.kit.data.get("pcells", {})
+        for key in ("library", kind):
+            if key not in pcells:
+                raise DeviceError(f"kit {self.kit.name} names no {key} in its [pcells] table")
+        return pcells[kind]
+
+    def _gate_pad(self):
+        if "gate_pad" not in self.kit.data:
+            raise DeviceError(f"kit {self.kit.name} has no [gate_pad] table for its MOS PCells")
+        return dict(self.kit.data["gate_pad"])
+
+    def _load(self, cell, kind, params, path=None):
+        path = path or self.root / f"{cell}.gds"
         layout = db.Layout()
         layout.read(str(path))
         top = layout.cell(cell)
@@ -166,7 +201,7 @@ class DeviceLibrary:
             script = Path(work) / "draw.tcl"
             script.write_text("\n".join(lines) + "\n")
             command = ["magic", "-dnull", "-noconsole", "-rcfile", self.kit.path("magicrc"), str(script)]
-            result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S,
+            result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=GENERATOR_TIMEOUT_S,
                                     env=dict(os.environ, HOME=work))
             for cell in missing:
                 made = Path(work) / f"{cell}.gds"
@@ -175,6 +210,64 @@ class DeviceLibrary:
                     raise DeviceError(f"magic wrote no GDS for {cell} (exit {result.returncode}):\n{tail}")
             for cell in missing:
                 shutil.move(str(Path(work) / f"{cell}.gds"), self.root / f"{cell}.gds")
+
+    def _run_klayout(self, missing):
+        if shutil.which("klayout") is None:
+            raise DeviceError("klayout is not on PATH")
+        library = self.kit.data.get("pcells", {}).get("library")
+        jobs = [{"cell": cell, "pcell": params["pcell"], "params": _pcell_params(kind, params)}
+                for cell, (kind, params) in missing.items()]
+        with tempfile.TemporaryDirectory(prefix="devices-", dir=self.root) as work:
+            job_file = Path(work) / "jobs.json"
+            job_file.write_text(json.dumps(jobs, indent=1) + "\n")
+            command = ["klayout", "-zz", "-r", str(DRAW_SCRIPT), "-rd", f"jobs={job_file}",
+                       "-rd", f"technology={self.kit.data['technology']}", "-rd", f"library={library}"]
+
+            # Keep KLayout's settings and the PCell library's preprocessed modules in the work folder
+            env = dict(os.environ, HOME=work, TMPDIR=work, KLAYOUT_PATH=self.kit.path("klayout_path"))
+            try:
+                result = subprocess.run(command, cwd=work, capture_output=True, text=True,
+                                        timeout=GENERATOR_TIMEOUT_S, env=env)
+            except subprocess.TimeoutExpired:
+                raise DeviceError(f"klayout did not draw {len(missing)} devices within {GENERATOR_TIMEOUT_S} s") from None
+            tail = "\n".join((result.stdout + result.stderr).splitlines()[-OUTPUT_LINES:])
+            if result.returncode != 0:
+                raise DeviceError(f"klayout failed (exit {result.returncode}):\n{tail}")
+
+            # Add gate pads and check each device before it enters the cache
+            for cell, (kind, params) in missing.items():
+                made = Path(work) / f"{cell}.gds"
+                if not made.is_file():
+                    raise DeviceError(f"klayout wrote no GDS for {cell} (exit {result.returncode}):\n{tail}")
+                try:
+                    if kind != "cap":
+                        _finish_mos(self.kit, made, cell)
+                    self._load(cell, kind, params, made)
+                except (PadError, TerminalError) as error:
+                    raise DeviceError(f"{cell} from klayout is not usable: {error}") from None
+            for cell in missing:
+                shutil.move(str(Path(work) / f"{cell}.gds"), self.root / f"{cell}.gds")
+
+
+def _pcell_params(kind, params):
+    """PCell parameters as the kit's library takes them, lengths as strings in um."""
+    if kind == "cap":
+        return {"w": _um(params["w"]), "l": _um(params["l"])}
+    return {"w": _um(params["w"] * params["nf"]), "l": _um(params["l"]), "ng": params["nf"]}
+
+
+def _finish_mos(kit, path, cell_name):
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise PadError(f"{path.name} holds no cell {cell_name}")
+    add_gate_pads(kit, layout, cell)
+    layout.write(str(path))
+
+
+def _um(value):
+    return f"{round(value, 6):g}u"
 
 
 def _tag(value):

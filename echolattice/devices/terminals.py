@@ -46,21 +46,30 @@ def _conductor_over(conductors, boxes):
     return conductors.interacting(probe)
 
 
+def _finder_layers(kit):
+    """The kit's [terminals] table, which names the layers the finder reads."""
+    table = kit.data.get("terminals")
+    if not isinstance(table, dict) or "contact" not in table or not table.get("metals"):
+        raise TerminalError(f"kit {kit.name} has no [terminals] table with a contact layer and metals")
+    return table
+
+
 def find_terminals(kit, layout, cell, kind):
     """Find source, drain, gate and bulk shapes of one MOS cell from its geometry.
 
     Contact columns over the channel's diffusion alternate source and drain from
     the left, contacted poly outside the diffusion is the gate, and contacted tap
-    is the bulk. Each terminal is a list of metal boxes in um, on met1 where the
-    generator drew it and on li1 otherwise.
+    is the bulk. Each terminal is a list of (layer name, metal box in um), on the
+    first of the kit's finder metals that the generator drew there. A kit whose
+    finder table names no tap layer has no bulk shapes.
     """
     dbu = layout.dbu
+    layers = _finder_layers(kit)
     diff = _region(layout, cell, kit, "diff")
     poly = _region(layout, cell, kit, "poly")
-    tap = _region(layout, cell, kit, "tap")
-    licon = _region(layout, cell, kit, "licon")
-    li1 = _region(layout, cell, kit, "li1")
-    met1 = _region(layout, cell, kit, "met1")
+    tap = _region(layout, cell, kit, layers["tap"]) if "tap" in layers else db.Region()
+    contacts = _region(layout, cell, kit, layers["contact"])
+    metals = [(name, _region(layout, cell, kit, name)) for name in layers["metals"]]
     if diff.is_empty() or poly.is_empty():
         raise TerminalError(f"cell {cell.name} has no diffusion or no poly")
     channel = diff & poly
@@ -68,12 +77,12 @@ def find_terminals(kit, layout, cell, kind):
         raise TerminalError(f"cell {cell.name} has no gate over diffusion")
 
     # Split contacts by what they land on
-    diff_contacts = (licon & diff) - poly
-    gate_contacts = (licon & poly) - diff
-    tap_contacts = licon & tap
+    diff_contacts = (contacts & diff) - poly
+    gate_contacts = (contacts & poly) - diff
+    tap_contacts = contacts & tap
 
-    # Order diffusion contacts into columns
-    size = kit.rule("licon_size") / dbu
+    # Order diffusion contacts into columns, a contact's width apart at most
+    size = min((polygon.bbox().width() for polygon in diff_contacts.each()), default=0)
     columns = _columns(diff_contacts, size)
     fingers = channel.count()
     if len(columns) != fingers + 1:
@@ -83,7 +92,7 @@ def find_terminals(kit, layout, cell, kind):
     terminals = {"source": [], "drain": [], "gate": [], "bulk": []}
     for index, boxes in enumerate(columns):
         name = "source" if index % 2 == 0 else "drain"
-        for layer_name, conductor in (("met1", met1), ("li1", li1)):
+        for layer_name, conductor in metals:
             found = _conductor_over(conductor, boxes)
             if not found.is_empty():
                 terminals[name] += [(layer_name, p.bbox().to_dtype(dbu)) for p in found.each()]
@@ -92,11 +101,11 @@ def find_terminals(kit, layout, cell, kind):
             raise TerminalError(f"cell {cell.name}: contact column {index} has no metal over it")
 
     # Collect gate and bulk metal
-    for name, contacts in (("gate", gate_contacts), ("bulk", tap_contacts)):
-        if contacts.is_empty():
+    for name, found_contacts in (("gate", gate_contacts), ("bulk", tap_contacts)):
+        if found_contacts.is_empty():
             continue
-        for layer_name, conductor in (("met1", met1), ("li1", li1)):
-            found = _conductor_over(conductor, [p.bbox() for p in contacts.each()])
+        for layer_name, conductor in metals:
+            found = _conductor_over(conductor, [p.bbox() for p in found_contacts.each()])
             if not found.is_empty():
                 terminals[name] += [(layer_name, box) for box in _boxes(found, dbu)]
                 break
@@ -110,17 +119,23 @@ def find_terminals(kit, layout, cell, kind):
 def find_plates(kit, layout, cell):
     """Find the plates of one MIM capacitor cell from its geometry.
 
-    The dielectric is the capm rectangle, the top plate is the metal above that
-    covers it, and the bottom plate is the metal below. Metal above that does not
-    touch the dielectric reaches the bottom plate through vias. Boxes are in um.
+    The dielectric is the one rectangle on the kit's MIM dielectric layer, the top
+    plate is the metal above that covers it, and the bottom plate is the metal
+    below. Metal above that does not touch the dielectric reaches the bottom plate
+    through vias. Boxes are in um. The layers come from the kit's [terminals] table.
     """
     dbu = layout.dbu
-    capm = _region(layout, cell, kit, "capm")
-    below = _region(layout, cell, kit, "met3")
-    above = _region(layout, cell, kit, "met4")
+    layers = _finder_layers(kit)
+    missing = [key for key in ("mim_dielectric", "mim_bottom", "mim_top") if key not in layers]
+    if missing:
+        raise TerminalError(f"kit {kit.name} names no {', '.join(missing)} in its [terminals] table")
+    dielectric_name = layers["mim_dielectric"]
+    capm = _region(layout, cell, kit, dielectric_name)
+    below = _region(layout, cell, kit, layers["mim_bottom"])
+    above = _region(layout, cell, kit, layers["mim_top"])
     dielectric = list(capm.each())
     if len(dielectric) != 1 or not dielectric[0].is_box():
-        raise TerminalError(f"cell {cell.name} has {len(dielectric)} capm shapes, a MIM unit has one rectangle")
+        raise TerminalError(f"cell {cell.name} has {len(dielectric)} {dielectric_name} shapes, a MIM unit has one rectangle")
     top = list(above.interacting(capm).each())
     if len(top) != 1:
         raise TerminalError(f"cell {cell.name}: {len(top)} top plate shapes over the dielectric, expected one")
