@@ -59,10 +59,20 @@ def test_build_prim_demo_writes_cell(tmp_path):
     assert {"S", "DA", "DB", "GA", "GB", "VDD", "REF", "OUT", "VSS"} <= labels
 
 
-def test_prim_demo_on_ihp_names_missing_rule(tmp_path):
+def test_build_prim_demo_on_ihp_writes_cell(tmp_path):
     result = run("build", "prim-demo", "--kit", "ihp-sg13g2", "--root", str(tmp_path))
     print(result.stdout + result.stderr)
-    assert result.returncode == 1
-    assert "kit ihp-sg13g2 has no rule" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not (tmp_path / "ihp-sg13g2").exists()
+    assert result.returncode == 0
+    gds = tmp_path / "ihp-sg13g2" / "prim_demo" / "prim_demo.gds"
+    netlist = tmp_path / "ihp-sg13g2" / "prim_demo" / "prim_demo.spice"
+    assert gds.is_file() and netlist.is_file()
+    text = netlist.read_text()
+    assert ".subckt prim_demo S DA DB GA GB VDD REF OUT VSS" in text
+    assert "sg13_lv_nmos w=4u l=8u ng=1 m=2" in text
+    assert any((tmp_path / "devices" / "ihp-sg13g2").glob("*.gds")), "devices were not cached under the root"
+
+    # Check the ports are labelled in the top cell
+    top, labels = top_labels(gds)
+    print(f"labels in {top}: {sorted(labels)}")
+    assert top == "prim_demo"
+    assert {"S", "DA", "DB", "GA", "GB", "VDD", "REF", "OUT", "VSS"} <= labels

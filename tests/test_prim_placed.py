@@ -215,14 +215,6 @@ def test_assemble_refuses_doubled_names(first_calls):
     assert "more than one primitive named diff_pair" in str(caught.value)
 
 
-def test_ihp_stops_at_missing_rule():
-    kit = Kit("ihp-sg13g2")
-    with pytest.raises(ValueError) as caught:
-        prim.diff_pair(kit, w=4, l=4, fingers=4, pattern="ABBA", dummies=1)
-    print(f"diff_pair on ihp-sg13g2: {caught.value}")
-    assert "kit ihp-sg13g2 has no rule" in str(caught.value)
-
-
 # Mirror rows
 
 BALANCED = [
