@@ -131,3 +131,42 @@ def test_demo_ring_without_left_side_is_open(demo, tmp_path):
     code, out = judge(path)
     assert code == 1
     assert "FAIL ring ring: open" in out
+
+
+# Wells
+
+def test_split_islands_join_their_devices_wells(tmp_path):
+    print("split-well pair on ihp-sg13g2: each PMOS's NWell holds an n-tap, islands apart by nwell_space")
+    kit = Kit(KIT)
+    pair = prim.diff_pair(kit, w=4, l=4, fingers=2, pattern="ABBA", dummies=1, well="split", name="split_pair")
+    gds, _ = pair.write(tmp_path)
+    activ = flat_region(gds, kit.layer("diff"))
+    psd = flat_region(gds, kit.layer("psd"))
+    poly = flat_region(gds, kit.layer("poly"))
+    wells = list(flat_region(gds, kit.layer("nwell")).each())
+    taps = (activ & flat_region(gds, kit.layer("nwell"))) - psd
+    devices = list((activ & psd).merged().interacting(poly).each())
+    print(f"{len(devices)} PMOS diffusions, {len(wells)} NWell polygons")
+    assert len(devices) == 6
+    for device in devices:
+        holders = [well for well in wells if db.Region(well).covering(db.Region(device)).count()]
+        assert len(holders) == 1, f"PMOS diffusion {device.bbox()} lies in {len(holders)} NWells"
+        assert not (taps & db.Region(holders[0])).is_empty(), f"the NWell of {device.bbox()} holds no n-tap"
+
+    # Check the islands keep the space of NWells on different nets
+    space = flat_region(gds, kit.layer("nwell")).space_check(round(kit.rule("nwell_space") / 0.001))
+    print(f"NWell space violations under {kit.rule('nwell_space')} um: {space.count()}")
+    assert len(wells) == len(devices)
+    assert space.is_empty()
+
+
+def test_pmos_mirror_in_well_ring_passes(tmp_path):
+    print("PMOS mirror in an n-tap ring on ihp-sg13g2")
+    kit = Kit(KIT)
+    mir = prim.mirror(kit, ratio=(2, 4), l=2, w=2, kind="pmos", rows=2, name="pmirror")
+    ring = prim.guard_ring(kit, around=[mir], kind="nwell", name="wring")
+    cell = prim.assemble(kit, [mir, ring], name="pmos_cell")
+    gds, _ = cell.write(tmp_path)
+    code, out = judge(gds)
+    assert code == 0
+    assert "wring (nwell) 10 devices" in out

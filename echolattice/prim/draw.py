@@ -23,6 +23,10 @@ class Canvas:
         layer, datatype = self.kit.layer(key)
         return self.layout.layer(layer, datatype)
 
+    def cell_region(self, cell, key):
+        """Merged shapes of one layer in a cell and its children, in the cell's own frame."""
+        return db.Region(cell.begin_shapes_rec(self.layer(key))).merged()
+
     def to_dbu(self, value):
         return int(round(self.kit.snap(value) / self.layout.dbu))
 

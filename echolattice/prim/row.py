@@ -10,6 +10,7 @@ TAP_CLEAR = 0.6
 PIN_INSET = 0.25
 TAP_PIN_INSET = 0.5
 PIN_SPACING = 0.6
+WELL_OVERLAP = 0.1
 
 
 @dataclass
@@ -94,7 +95,7 @@ def make_row(kit, units):
     for unit in units:
         device = unit.device
         if previous is not None:
-            cursor += ISLAND_GAP if (unit.island or previous.island) else GAP
+            cursor += max(ISLAND_GAP, kit.rule("nwell_space")) if (unit.island or previous.island) else GAP
         x = cursor - device.bbox[0]
         row.xs.append(x)
         cursor = x + device.bbox[2]
@@ -135,8 +136,16 @@ def draw_row(kit, canvas, layout, row, y):
             if implant:
                 grow = rules["implant_enclose"]
                 canvas.rect(implant, x + tx1 - grow, y + ty1 - grow, x + tx2 + grow, y + ty2 + grow)
+
+            # Join the tap's n-well to the device's own, which may end above the gate pads
             well = rules["nwell_enclose_ntap"]
-            canvas.rect("nwell", x + device.bbox[0], y + ty1 - well, x + device.bbox[2], y + device.bbox[1] + 0.1)
+            reach = device.bbox[1] + WELL_OVERLAP
+            own = canvas.cell_region(cell, "nwell").bbox()
+            if not own.empty() and own.bottom * layout.dbu >= reach:
+                reach = own.bottom * layout.dbu + WELL_OVERLAP
+            canvas.rect("nwell", x + device.bbox[0], y + ty1 - well, x + device.bbox[2], y + reach)
+
+            # Strap the tap
             middle = y + (ty1 + ty2) / 2
             strap = stack.strap(kit)
             for conductor in stack.conductors:
