@@ -8,7 +8,7 @@ INSTALLED = $(VENV)/.installed
 # Blocks built by make all
 OTA_KITS = sky130A
 SOS_KITS = sky130A
-PRIM_KITS = sky130A
+PRIM_KITS = sky130A ihp-sg13g2
 
 .PHONY: all ota sos prim-demo views ota-char mc-long datasheet-plots layout-picture test signoff clean venv
 

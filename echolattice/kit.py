@@ -146,9 +146,9 @@ class Kit:
                 entry = table[name]
                 kinds[name] = TapKind(entry["implant"], tuple(entry.get("inside", ())), tuple(entry.get("outside", ())))
             stack = ContactStack(cuts, table["tap"], self.rule(f"{cuts[0].layer}_tap_enclose"), kinds)
+        except KitError:
+            raise
         except (KeyError, TypeError, ValueError) as error:
-            if isinstance(error, KitError):
-                raise
             raise KitError(f"kit {self.name}: the [contact] table is incomplete: {error!r}") from None
 
         # Check that every named layer exists
