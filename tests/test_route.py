@@ -11,13 +11,13 @@ X1, X2 = 0.0, 40.0
 SIGNALS = [("VOUT", 3.0, 40.0), ("V1", 5.0, 22.0)]
 
 
-@pytest.fixture
-def drawn():
-    kit = Kit("sky130A")
+@pytest.fixture(params=["sky130A", "ihp-sg13g2"])
+def drawn(request):
+    kit = Kit(request.param)
     layout = new_layout()
     cell = layout.create_cell("route")
     canvas = Canvas(kit, layout, cell)
-    print(f"\ndrawing {[net for net, _, _ in SIGNALS]} shielded by VSS from x {X1} to {X2}")
+    print(f"\ndrawing {[net for net, _, _ in SIGNALS]} shielded by VSS from x {X1} to {X2} on {kit.name}")
     route = shielded_route(kit, canvas, SIGNALS, "VSS", X1, X2, 10.0)
     return kit, layout, cell, canvas, route
 
