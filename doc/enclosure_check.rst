@@ -7,23 +7,22 @@ The library's own enclosure check reads a GDS file and judges every guard ring i
 
 It reads the GDS and not the Python objects that drew it, so a patched layout is judged as drawn. It flattens
 one cell, merges the taps and judges every guard ring it finds by three rules. It runs on both kits, with
-``--kit ihp-sg13g2`` for the second. The library's
-``guard_ring`` primitive labels each ring it draws, and the OTA is checked with ``--all-guarded``, because
-every transistor of the OTA sits in a ring.
+``--kit ihp-sg13g2`` for the second. The library's ``guard_ring`` primitive labels each ring it draws, and the
+OTA is checked with ``--all-guarded``, because every transistor of the OTA sits in a ring.
 
 Taps and layers
 ---------------
 
 The check takes its layers from the kit file. A tap is a shape on the kit's tap layer that lies inside every
-layer that its kind lists in the ``[contact]`` table and outside every other layer listed there. A contact is a
-shape on the first cut of the kit's contact stack, the cut that lands on diffusion.
+layer of its kind's ``inside`` list in the ``[contact]`` table and outside every layer of its ``outside`` list.
+A contact is a shape on the first cut of the kit's contact stack, the cut that lands on diffusion.
 
-==========  =========  ===========================  ==============================  =======  ============
-Kit         Tap layer  Substrate tap (psub)         Well tap (nwell)                Contact  Label layer
-==========  =========  ===========================  ==============================  =======  ============
-sky130A     tap 65/44  any tap                      any tap                         licon    text 83/44
-ihp-sg13g2  Activ 1/0  under pSD 14/0, out of NWell in NWell 31/0, not under pSD    Cont     TEXT 63/0
-==========  =========  ===========================  ==============================  =======  ============
+==========  =========  =============================  ============================  =======  ===========
+Kit         Tap layer  Substrate tap (psub)           Well tap (nwell)              Contact  Label layer
+==========  =========  =============================  ============================  =======  ===========
+sky130A     tap        any tap                        any tap                       licon    text
+ihp-sg13g2  Activ      under pSD and outside NWell    in NWell and not under pSD    Cont     TEXT
+==========  =========  =============================  ============================  =======  ===========
 
 On ihp-sg13g2 diffusion and taps share Activ, so an Activ ring with no pSD outside NWell is n+ diffusion and
 not a tap, and the same holds for an Activ ring under pSD inside NWell. A label on such a ring is an open ring.
