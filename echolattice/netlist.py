@@ -11,11 +11,17 @@ from pathlib import Path
 from echolattice.kit import Kit
 
 REPO = Path(__file__).resolve().parent.parent
-SCHEMATIC_DIR = REPO / "xschem"
 TIMEOUT_S = 120
 
 TOKEN = re.compile(r"""\w+\s*=\s*'[^']*'|\w+\s*=\s*"[^"]*"|\S+""")
 PIN = re.compile(r"^B\s+5\s+.*\{[^}]*\bname=(\S+?)[\s}]")
+
+# Models whose w and l are lengths in metres with SPICE scale suffixes, as on ihp-sg13g2
+# Other models, as on sky130A, give w and l as plain numbers in um.
+SI_MODELS = ("sg13_",)
+SI_VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+SI_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+LENGTH_RANGE_UM = (0.01, 1000.0)
 
 
 class NetlistError(RuntimeError):
@@ -34,9 +40,18 @@ def symbol_pins(sym_path):
     return pins
 
 
-def export(kit, block, outdir, schematic_dir=SCHEMATIC_DIR):
-    """Netlist xschem/BLOCK.sch into OUTDIR/BLOCK.spice as a .subckt and return its path."""
+def kit_schematic_dir(kit):
+    """Folder of the kit's schematics, from schematic_dir in its kit file."""
+    if "schematic_dir" not in kit.data:
+        raise NetlistError(f"kit {kit.name} names no schematic_dir")
+    return REPO / kit.data["schematic_dir"]
+
+
+def export(kit, block, outdir, schematic_dir=None):
+    """Netlist the kit's BLOCK.sch into OUTDIR/BLOCK.spice as a .subckt and return its path."""
     kit = kit if isinstance(kit, Kit) else Kit(kit)
+    if schematic_dir is None:
+        schematic_dir = kit_schematic_dir(kit)
     schematic = Path(schematic_dir) / f"{block}.sch"
     symbol = schematic.with_suffix(".sym")
     outdir = Path(outdir)
@@ -107,6 +122,20 @@ def _number(value, key, where):
         raise NetlistError(f"{where}: {key}={value} is not a plain number") from None
 
 
+def _length_um(value, key, model, where):
+    """Read w or l in um: SI lengths with suffixes on SI models, plain um otherwise."""
+    if not model.lower().startswith(SI_MODELS):
+        return _number(value, key, where)
+    match = SI_VALUE.match(value)
+    if match is None:
+        raise NetlistError(f"{where}: {key}={value} is not a length with a SPICE suffix")
+    number, suffix = match.groups()
+    length = round(float(number) * (SI_SCALE[suffix.lower()] if suffix else 1.0) * 1e6, 9)
+    if not LENGTH_RANGE_UM[0] <= length <= LENGTH_RANGE_UM[1]:
+        raise NetlistError(f"{where}: {key}={value} is {length:g} um, outside a device's range")
+    return length
+
+
 def _device(number, line):
     where = f"line {number}"
     tokens = TOKEN.findall(line)
@@ -123,7 +152,9 @@ def _device(number, line):
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{where}: device {name} has no {key.upper()}")
-    nf = _number(params.get("nf", "1"), "nf", where)
+    if "nf" in params and "ng" in params:
+        raise NetlistError(f"{where}: device {name} has both nf and ng")
+    nf = _number(params.get("nf", params.get("ng", "1")), "nf", where)
     mult = _number(params.get("mult", params.get("m", "1")), "mult", where)
     if "m" in params and _number(params["m"], "m", where) != mult:
         raise NetlistError(f"{where}: device {name} has mult={params.get('mult')} but m={params['m']}")
@@ -131,8 +162,8 @@ def _device(number, line):
         raise NetlistError(f"{where}: device {name} needs whole positive nf and mult")
     return name, dict(
         model=model,
-        w=_number(params["w"], "W", where),
-        l=_number(params["l"], "L", where),
+        w=_length_um(params["w"], "W", model, where),
+        l=_length_um(params["l"], "L", model, where),
         nf=int(nf),
         mult=int(mult),
         nets=nets,
@@ -140,7 +171,10 @@ def _device(number, line):
 
 
 def sizes(netlist_path):
-    """Return {instance: dict(model, w, l, nf, mult, nets)} for the devices of the netlist's subcircuit."""
+    """Return {instance: dict(model, w, l, nf, mult, nets)} for the devices of the netlist's subcircuit.
+
+    w and l are in um, w is the total over the nf fingers (ng on ihp-sg13g2) and mult the number of units.
+    """
     text = Path(netlist_path).read_text()
     devices = {}
     inside = False
