@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from echolattice.kit import Kit
 from echolattice.netlist import NetlistError, export, sizes, top_elements
 
 CASES = Path(__file__).parent / "cases"
@@ -47,6 +48,28 @@ def test_unparsed_line_fails(case):
         sizes(CASES / case)
 
 
+def test_sizes_of_ihp_case():
+    print("parsing the ihp-sg13g2 case, lengths with scale suffixes in metres")
+    devices = sizes(CASES / "netlist_ihp.spice")
+    assert list(devices) == ["XM1", "XM2", "XM3"]
+    assert devices["XM1"] == dict(model="sg13_lv_nmos", w=4.0, l=10.0, nf=1, mult=10,
+                                  nets=["OUT", "INP", "VSS", "VSS"])
+    assert (devices["XM2"]["w"], devices["XM2"]["l"], devices["XM2"]["nf"], devices["XM2"]["mult"]) == (10.0, 0.5, 2, 3)
+    assert (devices["XM3"]["w"], devices["XM3"]["l"]) == (0.15, 10.0)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("netlist_ihp_bad_suffix.spice", "not a length"),
+    ("netlist_ihp_plain_um.spice", "outside a device's range"),
+    ("netlist_ihp_no_w.spice", "has no W"),
+    ("netlist_ihp_nf_and_ng.spice", "both nf and ng"),
+])
+def test_bad_ihp_line_fails(case, message):
+    print(f"parsing {case}, which must fail")
+    with pytest.raises(NetlistError, match=message):
+        sizes(CASES / case)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         sizes(tmp_path / "absent.spice")
@@ -64,6 +87,32 @@ def test_export_finds_topology(tmp_path):
         kind = "pfet" if name.startswith("XP") or name in ("XMA", "XMB") else "nfet"
         assert devices[name]["model"] == f"sky130_fd_pr__{kind}_01v8", name
         assert devices[name]["w"] / devices[name]["nf"] <= 8.0, name
+
+
+def test_export_ihp_keeps_topology(tmp_path):
+    print("exporting xschem/ihp-sg13g2/wlr_ota.sch")
+    path = export("ihp-sg13g2", "wlr_ota", tmp_path)
+    assert "xschem/ihp-sg13g2/wlr_ota.sch" in path.read_text().splitlines()[0]
+    header = next(line for line in path.read_text().splitlines() if line.startswith(".subckt"))
+    assert header.split() == [".subckt", "wlr_ota", "VDD", "VSS", "INP", "INN", "OUT", "IB"]
+    devices = sizes(path)
+    assert set(devices) == set(TOPOLOGY)
+    for name, nets in TOPOLOGY.items():
+        assert devices[name]["nets"] == nets.split(), name
+        kind = "pmos" if name.startswith("XP") or name in ("XMA", "XMB") else "nmos"
+        assert devices[name]["model"] == f"sg13_lv_{kind}", name
+
+        # Keep within the model's range of 0.15 um to 10 um per finger
+        assert 0.13 <= devices[name]["l"] <= 10.0, name
+        assert 0.15 <= devices[name]["w"] / devices[name]["nf"] <= 10.0, name
+
+
+def test_export_without_schematic_dir_fails(tmp_path):
+    print("a kit file without schematic_dir must fail")
+    kit = Kit("sky130A")
+    del kit.data["schematic_dir"]
+    with pytest.raises(NetlistError, match="names no schematic_dir"):
+        export(kit, "wlr_ota", tmp_path)
 
 
 def test_export_without_xschem_fails(tmp_path, monkeypatch):
