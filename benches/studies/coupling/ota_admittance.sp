@@ -1,9 +1,9 @@
 wlr_ota coupling study: one OTA's transadmittance from INP with OUT held
 
-.lib {models} {corner}
+{models}
 .temp {temp}
 .include {netlist}
-.options gmin=1e-15 reltol=1e-5 abstol=1e-16
+{options}
 
 vsup vdd 0 {vdd}
 vinp inp 0 dc {vin} ac 1

@@ -3,6 +3,7 @@
 import argparse
 import math
 import re
+from fractions import Fraction
 import subprocess
 import sys
 from pathlib import Path
@@ -16,11 +17,29 @@ sys.path.insert(0, str(ROOT))
 from echolattice.kit import Kit  # noqa: E402
 from echolattice.netlist import export, logical_lines, sizes  # noqa: E402
 
-CORNERS = {"tt": (1.8, 27), "ss": (1.62, 0), "ff": (1.98, 70)}
-VIN = 1.2
 F0_TOLERANCE = 0.005
 TRIM_STEPS = 8
 MIM_UNITS = 4
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# Corners of each kit: supply, temperature and model sections
+# On ihp-sg13g2 they are the locked corners, capacitors included.
+CORNERS = {
+    "sky130A": {"tt": (1.8, 27, ["tt"]), "ss": (1.62, 0, ["ss"]), "ff": (1.98, 70, ["ff"])},
+    "ihp-sg13g2": {"tt": (1.2, 27, ["mos_tt", "cap_typ"]), "ss": (1.08, 0, ["mos_ss", "cap_wcs"]),
+                   "ff": (1.32, 70, ["mos_ff", "cap_bcs"])},
+}
+VIN = {"sky130A": 1.2, "ihp-sg13g2": 0.6}
+IHP_MODELS = {"mos": "cornerMOSlv.lib", "cap": "cornerCAP.lib"}
+
+# Solver options of each kit
+# ihp-sg13g2 keeps reltol at its default, since a tighter one makes the kit's PSP models fail the operating
+# point below about 1 nA, and ngspice then keeps a transient operating point that is not a solution.
+OPTIONS = {"sky130A": ".options gmin=1e-15 reltol=1e-5 abstol=1e-16", "ihp-sg13g2": ".options gmin=1e-15 abstol=1e-15"}
+
+# Unit of the ihp-sg13g2 capacitors: a square cap_cmim of 12.86 um, 0.25 pF at 1.5 fF/um2 and 40 aF/um of edge
+CMIM_SIDE_UM = 12.86
+CMIM_UNIT_PF = 0.25
 
 # Study rows: name, output mirror gain M, pair units per side (None keeps the schematic's),
 # C1 and C2 in pF, corner, capacitor model
@@ -37,6 +56,25 @@ ROWS = [
     ("chosen_halved_c1", 1, None, 2.5, 3.0, "tt", "ideal"),
 ]
 
+# Rows on ihp-sg13g2, M as units of XNO over units of XND
+IHP_ROWS = [
+    ("m1_eq", 1, None, 4.0, 4.0, "tt", "ideal"),
+    ("m2_eq", 2, None, 4.0, 4.0, "tt", "ideal"),
+    ("m0.5_eq", 0.5, None, 4.0, 4.0, "tt", "ideal"),
+    ("m1_c2_3", 1, None, 4.0, 3.0, "tt", "ideal"),
+    ("m1_c2_2.5", 1, None, 4.0, 2.5, "tt", "ideal"),
+    ("m1_c2_2", 1, None, 4.0, 2.0, "tt", "ideal"),
+    ("m1_c1_5", 1, None, 5.0, 3.0, "tt", "ideal"),
+    ("chosen_tt", 1, None, 4.0, 2.75, "tt", "ideal"),
+    ("chosen_ss", 1, None, 4.0, 2.75, "ss", "ideal"),
+    ("chosen_ff", 1, None, 4.0, 2.75, "ff", "ideal"),
+    ("chosen_tt_mim", 1, None, 4.0, 2.75, "tt", "mim"),
+    ("chosen_ss_mim", 1, None, 4.0, 2.75, "ss", "mim"),
+    ("chosen_ff_mim", 1, None, 4.0, 2.75, "ff", "mim"),
+    ("chosen_halved_c1", 1, None, 2.0, 2.75, "tt", "ideal"),
+]
+KIT_ROWS = {"sky130A": ROWS, "ihp-sg13g2": IHP_ROWS}
+
 
 class StudyError(RuntimeError):
     pass
@@ -47,8 +85,12 @@ def variant(netlist, outfile, mirror_gain, pair_units):
     devices = sizes(netlist)
     units = {}
     if mirror_gain is not None:
-        gain_units = round(mirror_gain * devices["XND1"]["mult"])
-        units.update({name: gain_units for name in ("XNO1", "XNO2", "XNC1", "XNC2")})
+        # Take a gain below 1 as more units of the diodes XND1 and XND2
+        ratio = Fraction(mirror_gain).limit_denominator(8)
+        base = devices["XND1"]["mult"]
+        units.update({name: base * ratio.numerator for name in ("XNO1", "XNO2", "XNC1", "XNC2")})
+        if ratio.denominator != 1:
+            units.update({name: base * ratio.denominator for name in ("XND1", "XND2")})
     if pair_units is not None:
         units.update({"XMA": pair_units, "XMB": pair_units})
     lines = []
@@ -68,9 +110,17 @@ def variant(netlist, outfile, mirror_gain, pair_units):
     return outfile
 
 
-def capacitors(model, c1_pf, c2_pf):
+def capacitors(model, c1_pf, c2_pf, kit_name="sky130A"):
     if model == "ideal":
         return f"c1 v1 0 {c1_pf}p\nc2 vout 0 {c2_pf}p"
+    if kit_name == "ihp-sg13g2":
+        lines = []
+        for name, node, value in (("xc1", "v1", c1_pf), ("xc2", "vout", c2_pf)):
+            units = round(value / CMIM_UNIT_PF)
+            if abs(units * CMIM_UNIT_PF - value) > 1e-9:
+                raise StudyError(f"{name}: {value} pF is not a whole number of {CMIM_UNIT_PF} pF units")
+            lines.append(f"{name} {node} 0 cap_cmim w={CMIM_SIDE_UM}u l={CMIM_SIDE_UM}u m={units}")
+        return "\n".join(lines)
     lines = []
     for name, node, value in (("xc1", "v1", c1_pf), ("xc2", "vout", c2_pf)):
         # Size a square unit for MIM_UNITS units, with the model's 0.15 um edge growth
@@ -79,9 +129,26 @@ def capacitors(model, c1_pf, c2_pf):
     return "\n".join(lines)
 
 
-def simulate(deck_name, run_dir, values):
+def model_lines(kit, corner):
+    """Model library lines of a kit at a corner."""
+    sections = CORNERS[kit.name][corner][2]
+    if kit.name == "sky130A":
+        return f".lib {kit.path('spice_lib')} {sections[0]}"
+    folder = Path(kit.path("pdk_dir")) / "libs.tech" / "ngspice" / "models"
+    return "\n".join(f".lib {folder / IHP_MODELS[section.split('_')[0]]} {section}" for section in sections)
+
+
+def spiceinit(kit):
+    """ngspice start-up lines, with the kit's compiled PSP model on ihp-sg13g2."""
+    if kit.name == "sky130A":
+        return SPICEINIT
+    osdi = Path(kit.path("pdk_dir")) / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
+    return SPICEINIT + f"osdi '{osdi}'\n"
+
+
+def simulate(deck_name, run_dir, values, init=SPICEINIT):
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (run_dir / ".spiceinit").write_text(init)
     deck = (HERE / deck_name).read_text().format(**values)
     (run_dir / deck_name).write_text(deck)
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir, capture_output=True, text=True, timeout=900)
@@ -115,14 +182,14 @@ def read_response(path):
     return peak_db, peak_hz, f0_hz, magnitude[0]
 
 
-def trim(models, netlist, row, run_dir, target_hz, iref):
+def trim(kit, netlist, row, run_dir, target_hz, iref):
     name, _, _, c1_pf, c2_pf, corner, cap_model = row
-    vdd, temp = CORNERS[corner]
+    vdd, temp, _ = CORNERS[kit.name][corner]
     for step in range(TRIM_STEPS):
-        values = dict(models=models, corner=corner, temp=temp, netlist=netlist, vdd=vdd, vin=VIN,
-                      iref=f"{iref:.6e}", capacitors=capacitors(cap_model, c1_pf, c2_pf),
+        values = dict(models=model_lines(kit, corner), options=OPTIONS[kit.name], temp=temp, netlist=netlist, vdd=vdd, vin=VIN[kit.name],
+                      iref=f"{iref:.6e}", capacitors=capacitors(cap_model, c1_pf, c2_pf, kit.name),
                       fstart=f"{target_hz / 100:g}", fstop=f"{target_hz * 100:g}")
-        log = simulate("section_ac.sp", run_dir, values)
+        log = simulate("section_ac.sp", run_dir, values, spiceinit(kit))
         peak_db, peak_hz, f0_hz, dc_db = read_response(run_dir / "response.txt")
         print(f"  {name}: iref {iref * 1e9:.3f} nA gives f0 {f0_hz:.1f} Hz, peak {peak_db:.3f} dB", flush=True)
         if abs(f0_hz / target_hz - 1) < F0_TOLERANCE:
@@ -134,12 +201,12 @@ def trim(models, netlist, row, run_dir, target_hz, iref):
     raise StudyError(f"{name}: f0 did not reach {target_hz} Hz within {TRIM_STEPS} steps")
 
 
-def admittance(models, netlist, corner, iref, run_dir, f0_hz):
+def admittance(kit, netlist, corner, iref, run_dir, f0_hz):
     """Transconductance and the equivalent capacitance of its lag at f0."""
-    vdd, temp = CORNERS[corner]
-    values = dict(models=models, corner=corner, temp=temp, netlist=netlist, vdd=vdd, vin=VIN, iref=f"{iref:.6e}",
-                  fstart=f"{f0_hz / 10:g}", fstop=f"{f0_hz * 10:g}")
-    simulate("ota_admittance.sp", run_dir, values)
+    vdd, temp, _ = CORNERS[kit.name][corner]
+    values = dict(models=model_lines(kit, corner), options=OPTIONS[kit.name], temp=temp, netlist=netlist, vdd=vdd,
+                  vin=VIN[kit.name], iref=f"{iref:.6e}", fstart=f"{f0_hz / 10:g}", fstop=f"{f0_hz * 10:g}")
+    simulate("ota_admittance.sp", run_dir, values, spiceinit(kit))
     data = np.loadtxt(run_dir / "admittance.txt", skiprows=1)
     k = int(np.argmin(abs(np.log(data[:, 0] / f0_hz))))
     g, b = data[k, 1], data[k, 2]
@@ -148,31 +215,34 @@ def admittance(models, netlist, corner, iref, run_dir, f0_hz):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--rows", default=",".join(row[0] for row in ROWS), help="comma-separated row names")
-    parser.add_argument("--out", default=str(ROOT / "build" / "studies" / "coupling"))
+    parser.add_argument("--kit", default="sky130A", choices=sorted(KIT_ROWS))
+    parser.add_argument("--rows", help="comma-separated row names, all of the kit's rows by default")
+    parser.add_argument("--out", help="run folder, build/studies/coupling on sky130A and "
+                                      "build/studies/coupling_ihp-sg13g2 on ihp-sg13g2 by default")
     parser.add_argument("--f0", type=float, default=1000.0)
     args = parser.parse_args(argv)
-    wanted = args.rows.split(",")
-    unknown = set(wanted) - {row[0] for row in ROWS}
+    rows = KIT_ROWS[args.kit]
+    wanted = args.rows.split(",") if args.rows else [row[0] for row in rows]
+    unknown = set(wanted) - {row[0] for row in rows}
     if unknown:
         parser.error(f"unknown rows {sorted(unknown)}")
-    out = Path(args.out).resolve()
+    default_out = "coupling" if args.kit == "sky130A" else f"coupling_{args.kit}"
+    out = Path(args.out or ROOT / "build" / "studies" / default_out).resolve()
 
     # Export the schematic netlist
-    kit = Kit("sky130A")
-    models = kit.path("spice_lib")
+    kit = Kit(args.kit)
     netlist = export(kit, "wlr_ota", out / "netlist")
 
     results = []
-    for row in (row for row in ROWS if row[0] in wanted):
+    for row in (row for row in rows if row[0] in wanted):
         name, gain, pair_units, c1_pf, c2_pf, corner, cap_model = row
         print(f"row {name}: M = {gain}, C1 = {c1_pf} pF, C2 = {c2_pf} pF, {corner}, {cap_model} capacitors", flush=True)
         run_dir = out / name
         run_dir.mkdir(parents=True, exist_ok=True)
         deck_netlist = variant(netlist, run_dir / "wlr_ota.spice", gain, pair_units)
         guess = 4e-9 * (args.f0 / 1e3) * math.sqrt(c1_pf * c2_pf) / 5.0 / gain
-        result = trim(models, deck_netlist, row, run_dir, args.f0, guess)
-        g, c_lag = admittance(models, deck_netlist, corner, result["iref"], run_dir / "admittance", args.f0)
+        result = trim(kit, deck_netlist, row, run_dir, args.f0, guess)
+        g, c_lag = admittance(kit, deck_netlist, corner, result["iref"], run_dir / "admittance", args.f0)
         results.append((row, result, g, c_lag))
 
     # Print the table

@@ -1,9 +1,9 @@
 wlr_ota coupling study: second-order section, equal bias, ac response
 
-.lib {models} {corner}
+{models}
 .temp {temp}
 .include {netlist}
-.options gmin=1e-15 reltol=1e-5 abstol=1e-16
+{options}
 
 vsup vdd 0 {vdd}
 vin vin 0 dc {vin} ac 1
