@@ -59,3 +59,40 @@ def test_garbled_response_fails(tmp_path):
 def test_missing_response_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         study.read_response(tmp_path / "absent.txt")
+
+
+# Rows on ihp-sg13g2
+
+IHP_OTA = Path(__file__).parent / "cases" / "coupling_ihp_ota.spice"
+
+
+@pytest.mark.parametrize("gain, diodes, outputs", [(1, 1, 1), (2, 1, 2), (0.5, 2, 1)])
+def test_ihp_variant_sets_mirror_gain(tmp_path, gain, diodes, outputs):
+    print(f"mirror gain {gain} on the ihp-sg13g2 case")
+    written = study.sizes(study.variant(IHP_OTA, tmp_path / "wlr_ota.spice", gain, None))
+    assert [written[name]["mult"] for name in ("XND1", "XND2")] == [diodes] * 2
+    assert [written[name]["mult"] for name in ("XNO1", "XNO2", "XNC1", "XNC2")] == [outputs] * 4
+    assert written["XMA"]["mult"] == 15
+
+
+def test_ihp_capacitors_are_cmim_units():
+    lines = study.capacitors("mim", 4.0, 2.75, "ihp-sg13g2").splitlines()
+    print("\n".join(lines))
+    assert lines == ["xc1 v1 0 cap_cmim w=12.86u l=12.86u m=16", "xc2 vout 0 cap_cmim w=12.86u l=12.86u m=11"]
+
+
+def test_ihp_capacitor_off_the_unit_fails():
+    with pytest.raises(study.StudyError, match="whole number"):
+        study.capacitors("mim", 4.0, 2.6, "ihp-sg13g2")
+
+
+def test_ihp_models_follow_the_locked_corners():
+    from echolattice.kit import Kit
+
+    kit = Kit("ihp-sg13g2")
+    lines = study.model_lines(kit, "ss").splitlines()
+    print("\n".join(lines))
+    assert [line.split()[-1] for line in lines] == ["mos_ss", "cap_wcs"]
+    assert lines[0].endswith("cornerMOSlv.lib mos_ss") and lines[1].endswith("cornerCAP.lib cap_wcs")
+    assert "psp103.osdi" in study.spiceinit(kit)
+    assert study.CORNERS["ihp-sg13g2"]["ff"][:2] == (1.32, 70)
