@@ -76,9 +76,9 @@ def test_ihp_variant_sets_mirror_gain(tmp_path, gain, diodes, outputs):
 
 
 def test_ihp_capacitors_are_cmim_units():
-    lines = study.capacitors("mim", 4.0, 2.75, "ihp-sg13g2").splitlines()
+    lines = study.capacitors("mim", 3.75, 2.75, "ihp-sg13g2").splitlines()
     print("\n".join(lines))
-    assert lines == ["xc1 v1 0 cap_cmim w=12.86u l=12.86u m=16", "xc2 vout 0 cap_cmim w=12.86u l=12.86u m=11"]
+    assert lines == ["xc1 v1 0 cap_cmim w=12.86u l=12.86u m=15", "xc2 vout 0 cap_cmim w=12.86u l=12.86u m=11"]
 
 
 def test_ihp_capacitor_off_the_unit_fails():

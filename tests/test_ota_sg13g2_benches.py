@@ -17,9 +17,9 @@ CASES = Path(__file__).parent / "cases"
 POST = BENCHES / "ota" / "op_post.py"
 TOLERANCE = 0.02
 VDD = 1.2
-C1 = 4e-12
+C1 = 3.75e-12
 C2 = 2.75e-12
-OP_CINT = 4.4e-12
+OP_CINT = 4.2e-12
 CMIM_UNIT_F = 1.5e-3 * 12.86 ** 2 * 1e-12 + 40e-18 * 4 * 12.86
 POINTS = ((1, 100), (2, 1000), (3, 10000))
 
@@ -30,8 +30,8 @@ CHANGED = {
                     ".param cint=3.873p step=5m", ".param ratio=8",
                     ".options abstol=1e-16 reltol=1e-6 vntol=1e-9 gmin=1e-15",
                     "vinn inn 0 1.2", "vout out 0 1.2"],
-        "ihp-sg13g2": ["* C is the geometric mean of C1 = 4 pF and C2 = 2.75 pF, the equal-bias value for the section.",
-                       ".param cint=3.317p step=5m", ".param ratio=16",
+        "ihp-sg13g2": ["* C is the geometric mean of C1 = 3.75 pF and C2 = 2.75 pF, the equal-bias value for the section.",
+                       ".param cint=3.211p step=5m", ".param ratio=16",
                        "* Keep reltol at its default. With the kit's PSP models, a tighter reltol or vntol makes the "
                        "operating point",
                        "* fail its stepping below about 1 nA, and ngspice then takes a transient operating point "
@@ -42,7 +42,8 @@ CHANGED = {
         "sky130A": ["* Integrating capacitor of 5 pF at its high corner, rounded up", ".param cint=5.6p step=5m",
                     ".options abstol=1e-16 reltol=1e-6 vntol=1e-9 gmin=1e-15",
                     "vcinn cinn 0 1.2", "vcout cout 0 1.2", "vin inp 0 1.2", "  dc vin 1.1 1.3 0.1"],
-        "ihp-sg13g2": ["* Integrating capacitor C1 of 4 pF at its high corner of 4.4 pF", ".param cint=4.4p step=5m",
+        "ihp-sg13g2": ["* Integrating capacitor C1 of 3.75 pF at its high corner of 4.125 pF, rounded up",
+                       ".param cint=4.2p step=5m",
                        "* Keep reltol at its default. With the kit's PSP models, a tighter reltol or vntol makes the "
                        "operating point",
                        "* fail its stepping below about 1 nA, and ngspice then takes a transient operating point "
@@ -59,16 +60,16 @@ CHANGED = {
                     "xc1 v1 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=5 m=5",
                     "xc2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=3 m=3",
                     ".nodeset v(v1)=1.2 v(vout)=1.2"],
-        "ihp-sg13g2": ["wlr_ota coupling_ac: two-OTA section, C1 4 pF and C2 2.75 pF, equal bias trimmed to f0 of 1 kHz",
+        "ihp-sg13g2": ["wlr_ota coupling_ac: two-OTA section, C1 3.75 pF and C2 2.75 pF, equal bias trimmed to f0 of 1 kHz",
                        "* Keep reltol at its default. With the kit's PSP models, a tighter reltol makes the "
                        "operating point",
                        "* fail its stepping below about 1 nA, and ngspice then takes a transient operating point "
                        "that is not a solution.",
                        ".options gmin=1e-15 abstol=1e-15", "vin vin 0 dc 0.6 ac 1",
                        "i1 ib1 0 2n", "i2 ib2 0 2n",
-                       "* Capacitors as units of 0.25 pF, 16 for C1 and 11 for C2",
+                       "* Capacitors as units of 0.25 pF, 15 for C1 and 11 for C2",
                        "* A square of 12.86 um gives 0.2501 pF at 1.5 fF/um2 and 40 aF/um of edge.",
-                       "xc1 v1 0 cap_cmim w=12.86u l=12.86u m=16",
+                       "xc1 v1 0 cap_cmim w=12.86u l=12.86u m=15",
                        "xc2 vout 0 cap_cmim w=12.86u l=12.86u m=11",
                        ".nodeset v(v1)=0.6 v(vout)=0.6"],
     },
@@ -150,7 +151,7 @@ def test_transfer_recovers_known_gm(tmp_path):
 
 def test_op_recovers_set_margins(tmp_path):
     # The fixture has gm = 2 S per ampere of reference, so the bench trims the reference to
-    # pi f0 C with C = 4.4 pF. It sets VS = 0.7 V + 0.9 (VINP - 0.6 V) + 1 mV per nA of reference
+    # pi f0 C with C = 4.2 pF. It sets VS = 0.7 V + 0.9 (VINP - 0.6 V) + 1 mV per nA of reference
     # and OUT = INN = VINP - 5 mV, so the lower well is INN, and VDD is 1.2 V.
     names = ["fwd_bias_max_v", "fwd_bias_f0_hz", "fwd_bias_iref_na", "fwd_bias_vin_v",
              "headroom_min_v", "headroom_f0_hz", "headroom_iref_na", "headroom_vin_v"]
@@ -176,7 +177,7 @@ def test_op_recovers_set_margins(tmp_path):
 def test_coupling_of_ideal_ota_matches_hand_values(tmp_path):
     # With gm = 10 S per ampere of reference and no lag, the loop on the kit's cap_cmim units
     # trims to gm = 2 pi f0 sqrt(C1 C2) and peaks at the ideal peak of Q = sqrt(C2 / C1).
-    c1, c2 = 16 * CMIM_UNIT_F, 11 * CMIM_UNIT_F
+    c1, c2 = 15 * CMIM_UNIT_F, 11 * CMIM_UNIT_F
     q = math.sqrt(c2 / c1)
     reference_na = 2 * math.pi * 1000 * math.sqrt(c1 * c2) / 10 * 1e9
     names = ["trim_steps", "f0_hz", "iref_na", "peak_db", "peak_hz", "q"]

@@ -1,7 +1,7 @@
 wlr_ota op_margin: source-well forward bias and tail headroom
 
-* Integrating capacitor C1 of 4 pF at its high corner of 4.4 pF
-.param cint=4.4p step=5m
+* Integrating capacitor C1 of 3.75 pF at its high corner of 4.125 pF, rounded up
+.param cint=4.2p step=5m
 .csparam cint={cint}
 .csparam step={step}
 

@@ -100,15 +100,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 750 100 0 0 {name=XND2 w=500n l=10u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=XBU1 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 150 0 0 {name=XBU2 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=XNO1 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=XNC1 w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=XNC1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=XNO2 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 100 0 0 {name=XNC2 w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 100 0 0 {name=XNC2 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -400 0 0 {name=XPM1 w=2u l=10u ng=1 m=10 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -250 0 0 {name=XPC1 w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=XPM2 w=2u l=10u ng=1 m=10 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=XPC2 w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=XPR1 w=4u l=10u ng=1 m=2 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=XPR2 w=1u l=150n ng=1 m=2 model=sg13_lv_pmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=XPR1 w=4u l=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=XPR2 w=1u l=150n ng=1 m=4 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=XNB w=150n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
 C {lab_pin.sym} 20 -350 0 1 {name=l1 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 -450 0 1 {name=l2 sig_type=std_logic lab=VDD}
