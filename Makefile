@@ -6,9 +6,17 @@ PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
 # Blocks built by make all
-OTA_KITS = sky130A
+OTA_KITS = sky130A ihp-sg13g2
 SOS_KITS = sky130A
 PRIM_KITS = sky130A ihp-sg13g2
+
+# Sign-off configuration of each kit
+CONFIG_sky130A = signoff/sos_sky130.toml
+CONFIG_ihp-sg13g2 = signoff/sos_sg13g2.toml
+
+# OTA benches of each kit's configuration
+OTA_BENCHES_sky130A = ota_transfer op_margin coupling_ac
+OTA_BENCHES_ihp-sg13g2 = ota_transfer op_margin coupling_ac leakage
 
 .PHONY: all ota sos prim-demo views ota-char mc-long datasheet-plots layout-picture test signoff clean venv
 
@@ -65,8 +73,8 @@ test: venv
 	exit $$status
 
 # Characterise the OTA on its extracted netlist at every locked corner
-ota-char: ota-sky130A
-	signoff sim signoff/sos_sky130.toml ota_transfer op_margin coupling_ac --out build/char/wlr_ota
+ota-char: ota-$(KIT)
+	signoff sim $(CONFIG_$(KIT)) $(OTA_BENCHES_$(KIT)) --out build/char/$(KIT)/wlr_ota
 
 # Draw 300 mismatch samples of the section's offset at tt and print their mean and sigma
 # Set MC_CORES to cap the cores that signoff uses. The summary is printed even when the row fails, and the

@@ -86,8 +86,6 @@ def draw(kit, netlist, library):
 
     Returns the layout, the OTA's cell and its floorplan.
     """
-    if kit.name != "sky130A":
-        raise ValueError(f"the OTA layout is drawn for sky130A only so far, not {kit.name}")
     sizes = read_sizes(netlist)
     missing = [n for n in NMOS_MIRRORS + NMOS_UPPER + PAIR + PMOS_ROWS if n not in sizes]
     if missing:
