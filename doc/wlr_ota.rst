@@ -181,3 +181,133 @@ nodes swing more than the tone, and a well that drops further than 1.1 V takes t
 past what this bench sees. The section's inner_margin bench measures that case in place, on the extracted
 section with a 100 mV tone at f0. Its worst figure is 0.229 V, at ss_cold_low with f0 = 10 kHz (section
 datasheet, Source-well margin at the inner nodes).
+
+On ihp-sg13g2
+=============
+
+The OTA on ihp-sg13g2 has the topology, the instance names, the nets and the ports of the sky130A OTA, drawn
+with ``sg13_lv_pmos`` and ``sg13_lv_nmos`` at a supply of 1.2 V and an input level of 0.6 V. The schematic is
+``xschem/ihp-sg13g2/wlr_ota.sch`` with its symbol beside it. You write its netlist with ::
+
+    python -m echolattice.netlist wlr_ota --kit ihp-sg13g2 --out build/ihp-sg13g2/wlr_ota
+
+which takes the schematic folder from ``schematic_dir`` in ``echolattice/kits/ihp-sg13g2.toml``. There is no
+layout yet, so ``signoff/sos_sg13g2.toml`` holds the OTA's rows on this schematic.
+
+Sizes
+-----
+
+========  ========  ========  ========  ====  ====  ===================================
+Instance  Type      W (um)    L (um)    ng    m     Role
+========  ========  ========  ========  ====  ====  ===================================
+XPB1      pmos      4         10        1     1     reference diode, lower
+XPB2      pmos      1         0.15      1     1     reference diode, upper
+XPR1      pmos      4         10        1     4     reference copies for the cascode bias
+XPR2      pmos      1         0.15      1     4     reference copies, upper
+XNB       nmos      0.15      10        1     1     cascode bias diode, VCN
+XPT1      pmos      4         10        1     16    tail source
+XPT2      pmos      1         0.15      1     16    tail cascode
+XMA, XMB  pmos      10        2         2     15    input pair, split wells, 300 um2 per side
+XND1/2    nmos      0.5       10        1     1     degeneration diodes
+XBU1/2    nmos      0.5       10        1     1     bump transistors
+XNO1/2    nmos      0.5       10        1     1     output mirrors, M = 1
+XNC1/2    nmos      4         1         1     1     output cascodes, gate on VCN
+XPM1/2    pmos      2         10        1     10    PMOS output mirror
+XPC1/2    pmos      1         2         1     1     PMOS output cascodes
+========  ========  ========  ========  ====  ====  ===================================
+
+W is the total over the ng fingers of one unit, and m is the number of units. The tail is 16 times the
+reference, so the reference branches take a small share of the supply current. The upper devices of the
+reference, tail and VCN self-cascodes are 1 um wide per unit, because at ff_hot_high the gate-to-drain
+tunnelling of wider devices, with 1.1 V from IB to VS across the thin oxide, draws more current from the IB
+pin than the bias at f0 = 100 Hz.
+
+Every NMOS with its gate on a diode node (XND, XBU, XNO and XNB) is a single narrow device at the model's
+longest length of 10 um, because sg13_lv_nmos conducts at Vgs = 0. These devices still carry more than a
+fifth of their branch current at Vgs = 0 at ff_hot_high (see Limits below). The PMOS self-cascodes of the
+output mirror do not work as on sky130A: a short upper device gives the lower one only tens of millivolts and
+lets the output current follow OUT. XPC1 and XPC2 are therefore narrow and long, which also keeps the drain
+on OUT and PG small for supply rejection, and the lower devices XPM1 and XPM2 run with little drain voltage.
+Four reference copies into the narrow diode XNB raise VCN enough to hold NO1 and NO2 near 0.1 V under the
+cascodes XNC1 and XNC2.
+
+The section's capacitors on this kit are C1 = 3.75 pF and C2 = 2.75 pF, drawn as 15 and 11 square
+``cap_cmim`` units of 12.86 um (0.25 pF each). The well-coupling study chose them (doc/studies/well_coupling.rst,
+section On ihp-sg13g2).
+
+Transconductance
+----------------
+
+``benches/ota_sg13g2/transfer.sp`` is the sky130A transfer bench at the 0.6 V input level. It trims the
+reference until gm equals 2 pi f0 x 3.211 pF, the geometric mean of C1 and C2, and reads the tail as 16 times
+the reference. All figures in this section come from ::
+
+    signoff sim signoff/sos_sg13g2.toml ota_transfer op_margin coupling_ac --schematic \
+        --corner tt,ss_cold_low,ff_hot_high -j 3 --out build/char/wlr_ota_sg13g2
+
+on the schematic of commit 3165ef6.
+
+==============  ===========  =====================  =====================  =====================
+Corner          f0           gm (nS)                Tail (nA)              Ib / gm (V)
+==============  ===========  =====================  =====================  =====================
+tt              100 Hz       2.007                  1.840                  0.917
+tt              1 kHz        20.18                  19.84                  0.983
+tt              10 kHz       199.6                  271.0                  1.358
+ss_cold_low     100 Hz       2.010                  1.590                  0.791
+ss_cold_low     1 kHz        20.18                  17.07                  0.846
+ss_cold_low     10 kHz       198.8                  246.6                  1.240
+ff_hot_high     100 Hz       2.565                  0.915                  0.357
+ff_hot_high     1 kHz        19.80                  23.30                  1.177
+ff_hot_high     10 kHz       199.9                  327.2                  1.637
+==============  ===========  =====================  =====================  =====================
+
+At ff_hot_high and 100 Hz the trim does not reach its target of 2.018 nS. The NMOS devices conduct at Vgs = 0,
+so the OTA keeps a gm of about 2.6 nS however far the reference falls, and the tail and Ib / gm of that row
+describe this floor rather than a bias point.
+
+Operating-point margins
+-----------------------
+
+``benches/ota_sg13g2/op.sp`` runs the follower with its input at 0.5 V, 0.6 V and 0.7 V, the peaks of a
+100 mV tone, and trims the bias from f0 = 100 Hz to 10 kHz on 4.2 pF, which is C1 at its high corner rounded
+up. The bounds are the rows ``source_well_bias`` and ``tail_headroom`` of ``signoff/sos_sg13g2.toml``.
+
+==============  =======================  =============  ==================  =============
+Corner          Forward bias, max (V)    Bound          Headroom, min (V)   Bound
+==============  =======================  =============  ==================  =============
+tt              0.039                    at most 0.25   0.629               at least 0.2
+ss_cold_low     0.137                    at most 0.25   0.412               at least 0.2
+ff_hot_high     -0.073                   at most 0.25   0.862               at least 0.2
+==============  =======================  =============  ==================  =============
+
+Every worst point is at f0 = 10 kHz, the forward bias at an input of 0.5 V and the headroom at 0.7 V.
+
+Peak gain in the section's loop
+-------------------------------
+
+``benches/ota_sg13g2/coupling_ac.sp`` puts two OTAs in the section's loop with C1 and C2 drawn as the kit's
+``cap_cmim`` units, trims the equal bias to f0 = 1 kHz and reports the peak, which the row ``coupling_peak``
+holds between 0.25 dB and 2.25 dB. The supply current is that of the well-coupling study's rows
+``chosen_tt_mim``, ``chosen_ss_mim`` and ``chosen_ff_mim`` at the same corners (``python3
+benches/studies/coupling/run.py --kit ihp-sg13g2``), two OTAs with their reference branches.
+
+==============  ==========  =========  ===========  ====================
+Corner          Peak (dB)   f0 (Hz)    IB (nA)      Supply current (nA)
+==============  ==========  =========  ===========  ====================
+tt              1.488       1000.7     1.722        120.4
+ss_cold_low     1.456       1001.7     1.623        115.6
+ff_hot_high     0.890       1000.6     1.887        134.7
+==============  ==========  =========  ===========  ====================
+
+Limits of these figures
+-----------------------
+
+The NMOS on the diode nodes break the leakage rule of the architecture (every NMOS whose gate sits on a diode
+node carries less than a fifth of its smallest branch current at Vgs = 0 at ff_hot_high from f0 = 100 Hz
+to 10 kHz). No single device of 10 um or less meets it within the supply budget, so the section cannot be
+trimmed down to 100 Hz at ff_hot_high: the study command ``python3 benches/studies/coupling/run.py --kit
+ihp-sg13g2 --f0 100 --rows chosen_ff_mim`` stops after eight steps at f0 = 105.1 Hz with the reference at
+0.047 nA and a peak of -2.21 dB. The same narrow devices have about 5 um2 of gate each, far below the 420 um2
+that the offset budget starts from, so the offset row cannot hold with these sizes. Series stacks of 10 um
+devices would meet both and are not drawn yet. The figures are on the schematic, with no wiring or n-well
+capacitance.

@@ -62,6 +62,7 @@ degrees. The peak is a parabola through the three highest points of the magnitud
 one ngspice thread and writes to ``build/studies/coupling/ROW/``. The whole table takes about five minutes.
 
 ``--rows`` selects rows by name, ``--f0`` sets the target frequency and ``--out`` the run folder.
+``--kit ihp-sg13g2`` runs that kit's rows (section On ihp-sg13g2).
 
 The deck holds VIN at 1.2 V with an ac source of 1 V. OTA1 takes VIN and VOUT and drives V1 on C1. OTA2 takes
 V1 and VOUT and drives VOUT on C2. Both IB pins draw the same current. The capacitors are ideal, except in the
@@ -131,3 +132,64 @@ difference of a few percent between the two OTAs' currents moves the peak by abo
 The design relies on the lag. With ideal transconductors and C2 / C1 = 0.6 the section would peak at only
 0.12 dB, below the row's minimum of 0.25 dB, so the peak tracks the OTA's diode-node capacitance and the
 well coupling.
+
+On ihp-sg13g2
+-------------
+
+The same study sets M, C1 and C2 on ihp-sg13g2 from the lag of that kit's OTA, on the netlist that xschem
+exports from ``xschem/ihp-sg13g2/wlr_ota.sch`` (sizes in doc/wlr_ota.rst, section On ihp-sg13g2). You run it
+with ::
+
+    python3 benches/studies/coupling/run.py --kit ihp-sg13g2
+
+which holds the inputs at 0.6 V, runs at the kit's locked corners (tt at 1.2 V and 27 C, ss with the
+capacitors at wcs at 1.08 V and 0 C, ff with the capacitors at bcs at 1.32 V and 70 C) and writes to
+``build/studies/coupling_ihp-sg13g2/``. A gain M below 1 is drawn as more units of XND1 and XND2. The rows
+with ``mim`` capacitors use square ``cap_cmim`` units of 12.86 um, 0.25 pF each.
+
+====================  ===  =====  =====  ======  =====  =======  =======  =====  =========
+Row                   M    C1 pF  C2 pF  Corner  Peak   Iref nA  IDD nA   Gm nS  Clag pF
+====================  ===  =====  =====  ======  =====  =======  =======  =====  =========
+m1_eq                 1    4      4      tt      2.15   2.037    142.2    32.1   0.344
+m2_eq                 2    4      4      tt      3.14   0.986    94.0     32.4   0.636
+m0.5_eq               0.5  4      4      tt      1.90   3.510    206.6    32.0   0.216
+m1_c2_3               1    4      3      tt      1.46   1.831    127.8    29.1   0.343
+m1_c2_2.75            1    4      2.75   tt      1.27   1.777    124.0    28.3   0.342
+m1_c2_2.5             1    4      2.5    tt      1.07   1.721    120.1    27.5   0.342
+m1_c2_2               1    4      2      tt      0.67   1.605    112.0    25.7   0.341
+chosen_tt             1    3.75   2.75   tt      1.49   1.724    120.3    27.5   0.342
+chosen_ss             1    3.75   2.75   ss      1.58   1.506    107.1    27.7   0.348
+chosen_ff             1    3.75   2.75   ff      0.81   2.058    145.9    27.1   0.325
+chosen_tt_mim         1    3.75   2.75   tt      1.49   1.725    120.4    27.5   0.342
+chosen_ss_mim         1    3.75   2.75   ss      1.46   1.627    115.6    29.8   0.349
+chosen_ff_mim         1    3.75   2.75   ff      0.89   1.892    134.7    25.1   0.324
+chosen_halved_c1      1    1.875  2.75   tt      4.37   1.278    89.1     20.7   0.339
+====================  ===  =====  =====  ======  =====  =======  =======  =====  =========
+
+The lag of this OTA at M = 1 is 0.34 pF, about half of the sky130A OTA's, but each well input also loads its
+node with about 0.7 pF, and VOUT carries two well inputs. Equal capacitors of 4 pF therefore peak at 2.15 dB,
+and M = 2 doubles the lag and peaks at 3.14 dB. M = 0.5 lowers the peak to 1.90 dB at 207 nA, over the
+budget of 150 nA. The design takes M = 1 with C1 = 3.75 pF and C2 = 2.75 pF, which peaks at 0.89 dB to
+1.49 dB at f0 = 1 kHz on the cap_cmim units over the three corners, with a supply current of 115.6 nA to
+134.7 nA. The ideal rows at ss and ff keep the nominal capacitors, so they differ from the cap_cmim rows,
+whose capacitors move with the corner. Halving C1, as the halve_capacitor fault does, peaks at 4.37 dB.
+
+These rows over the bias range come from ``python3 benches/studies/coupling/run.py --kit ihp-sg13g2 --f0 100
+--rows chosen_tt_mim,chosen_ss_mim --out build/studies/coupling_ihp-sg13g2_100``, the same command with
+``--rows chosen_ff_mim`` and ``--out build/studies/coupling_ihp-sg13g2_100ff``, and ``python3
+benches/studies/coupling/run.py --kit ihp-sg13g2 --f0 10000 --rows chosen_tt_mim,chosen_ss_mim,chosen_ff_mim
+--out build/studies/coupling_ihp-sg13g2_10k``.
+
+======  ==========  =======  =======  =====  ==========  =======  =======  =====
+Corner  f0 target   Peak dB  Iref nA  Clag   f0 target   Peak dB  Iref nA  Clag
+======  ==========  =======  =======  =====  ==========  =======  =======  =====
+tt      100 Hz      1.40     0.158    0.332  10 kHz      1.46     26.042   0.384
+ss      100 Hz      1.47     0.146    0.338  10 kHz      1.23     26.435   0.387
+ff      100 Hz      none     none     none   10 kHz      1.56     28.201   0.375
+======  ==========  =======  =======  =====  ==========  =======  =======  =====
+
+Clag is in pF. At ff and 100 Hz the trim fails: the NMOS on the diode nodes conduct at Vgs = 0, and with the
+reference at 0.047 nA the section still sits at f0 = 105.1 Hz with a peak of -2.21 dB, overdamped by the
+leakage. That is the leakage rule of the architecture, which these single devices do not meet. Everywhere
+else the peak stays between 0.89 dB and 1.56 dB. From 100 Hz to 10 kHz it rises by 0.06 dB at tt and falls
+by 0.24 dB at ss, and at ff it rises by 0.67 dB from 1 kHz to 10 kHz.
