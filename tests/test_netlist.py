@@ -37,7 +37,7 @@ def test_sizes_of_small_case():
     devices = sizes(CASES / "netlist_small.spice")
     assert list(devices) == ["XM1", "XM2"]
     assert devices["XM1"] == dict(model="sky130_fd_pr__nfet_01v8", w=4.0, l=8.0, nf=1, mult=10,
-                                  nets=["OUT", "INP", "VSS", "VSS"])
+                                  nets=["OUT", "INP", "VSS", "VSS"], stack=1)
     assert devices["XM2"]["w"] == 16.0 and devices["XM2"]["nf"] == 2 and devices["XM2"]["mult"] == 3
 
 
@@ -53,7 +53,7 @@ def test_sizes_of_ihp_case():
     devices = sizes(CASES / "netlist_ihp.spice")
     assert list(devices) == ["XM1", "XM2", "XM3"]
     assert devices["XM1"] == dict(model="sg13_lv_nmos", w=4.0, l=10.0, nf=1, mult=10,
-                                  nets=["OUT", "INP", "VSS", "VSS"])
+                                  nets=["OUT", "INP", "VSS", "VSS"], stack=1)
     assert (devices["XM2"]["w"], devices["XM2"]["l"], devices["XM2"]["nf"], devices["XM2"]["mult"]) == (10.0, 0.5, 2, 3)
     assert (devices["XM3"]["w"], devices["XM3"]["l"]) == (0.15, 10.0)
 
@@ -68,6 +68,68 @@ def test_bad_ihp_line_fails(case, message):
     print(f"parsing {case}, which must fail")
     with pytest.raises(NetlistError, match=message):
         sizes(CASES / case)
+
+
+def test_sizes_of_stacked_case():
+    print("parsing the ihp-sg13g2 case with a stack4 and a stack2 after the first subcircuit")
+    devices = sizes(CASES / "netlist_ihp_stacked.spice")
+    assert list(devices) == ["XND1", "XNO1", "XPM1"]
+    assert devices["XND1"] == dict(model="sg13_lv_nmos", w=2.8, l=10.0, nf=1, mult=2,
+                                   nets=["IN", "IN", "VSS", "VSS"], stack=4)
+    assert devices["XNO1"] == dict(model="sg13_lv_nmos", w=0.3, l=5.0, nf=1, mult=1,
+                                   nets=["OUT", "IN", "VSS", "VSS"], stack=2)
+    assert devices["XPM1"]["stack"] == 1 and devices["XPM1"]["model"] == "sg13_lv_pmos"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("netlist_ihp_stack_l_differs.spice", r"XND1: devices differ in size, XM1 .* l 10 but XM3 .* l 5"),
+    ("netlist_ihp_stack_w_differs.spice", r"XND1: devices differ in size, XM1 .* w 1 l 10 but XM2 .* w 2.8"),
+    ("netlist_ihp_stack_missing.spice", "defines no subcircuit sg13_lv_nmos_stack4"),
+    ("netlist_ihp_stack_parallel.spice", "not one series chain from D to S: 2 devices on node D"),
+    ("netlist_ihp_stack_garbled.spice", r"line 13: stray token '\?'"),
+])
+def test_bad_stack_fails(case, message):
+    print(f"parsing {case}, which must fail")
+    with pytest.raises(NetlistError, match=message) as caught:
+        sizes(CASES / case)
+    print(f"  {caught.value}")
+
+
+def stacked_text(old, new):
+    return (CASES / "netlist_ihp_stacked.spice").read_text().replace(old, new)
+
+
+@pytest.mark.parametrize("label, old, new, message", [
+    ("stack4 named for 3 devices", "sg13_lv_nmos_stack4", "sg13_lv_nmos_stack3", "holds 4 devices, not the 3"),
+    ("a gate off G", "XM2 n1 G n2 B", "XM2 n1 n1 n2 B", "XM2 has gate n1 and bulk B"),
+    ("a chain that ends off S", "XM4 n3 G S B", "XM4 n3 G n4 B", "ends on n4"),
+    ("a device of ng 2", "XM2 n1 G n2 B sg13_lv_nmos w={w} l={l} ng=1", "XM2 n1 G n2 B sg13_lv_nmos w={w} l={l} ng=2",
+     "has ng 2 and m 1"),
+    ("an unknown instance parameter", "l=10u m=2", "l=10u ng=2 m=2", "passes ng, which sg13_lv_nmos_stack4 does not"),
+    ("a length from an undefined parameter", "XM1 D G n1 B sg13_lv_nmos w={w} l={l}",
+     "XM1 D G n1 B sg13_lv_nmos w={w} l={len}", "takes L from {len}"),
+])
+def test_broken_stack_fails(tmp_path, label, old, new, message):
+    path = tmp_path / "stacked.spice"
+    text = stacked_text(old, new)
+    assert text != stacked_text("", ""), f"{label}: the edit did not land"
+    path.write_text(text)
+    print(f"{label}: must fail")
+    with pytest.raises(NetlistError, match=message) as caught:
+        sizes(path)
+    print(f"  {caught.value}")
+
+
+def test_export_of_stacked_schematic(tmp_path):
+    print("exporting tests/cases/stack_mirror.sch, which places the kit folder's stack16 and stack4 symbols")
+    path = export("ihp-sg13g2", "stack_mirror", tmp_path, schematic_dir=CASES)
+    text = path.read_text()
+    assert text.index(".subckt stack_mirror") < text.index(".subckt sg13_lv_nmos_stack16")
+    devices = sizes(path)
+    assert devices == {
+        "XND1": dict(model="sg13_lv_nmos", w=2.8, l=10.0, nf=1, mult=1, nets=["IN", "IN", "VSS", "VSS"], stack=16),
+        "XNO1": dict(model="sg13_lv_nmos", w=0.3, l=10.0, nf=1, mult=2, nets=["OUT", "IN", "VSS", "VSS"], stack=4),
+    }
 
 
 def test_missing_netlist_fails(tmp_path):
