@@ -290,3 +290,12 @@ def test_minimum_width_accepted(tmp_path):
     assert minimum == pytest.approx(0.42)
     assert name in library.pending
     assert tree(tmp_path) == {}
+
+
+def test_stack_not_supported(tmp_path):
+    library = DeviceLibrary(Kit("sky130A"), root=tmp_path)
+    with pytest.raises(DeviceError, match="series stacks are not supported with the kit's magic generator") as caught:
+        library.mos("nmos", 1.0, 8.0, 1, stack=2)
+    print(f"stack 2 on sky130A: {caught.value}")
+    assert library.pending == {}
+    assert library.mos("nmos", 1.0, 8.0, 1, stack=1) == library.mos("nmos", 1.0, 8.0, 1)

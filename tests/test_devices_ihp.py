@@ -24,11 +24,21 @@ FINGERS = (1, 2, 4)
 MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
 MIM_SIDE = 5.0
 
+# Series stacks as (kind, devices, width, length) in um, each device of that width and length
+STACKS = [("nmos", 2, 1.0, 0.13), ("nmos", 4, 0.3, 10.0), ("nmos", 16, 2.8, 10.0), ("pmos", 2, 1.0, 0.13)]
+
+# Hand-worked diffusion length of a stack: an end of 0.34 um on each side (Cnt.c 0.07, the 0.16 um
+# Cont and Cnt.f 0.11 to the gate) and 0.38 um between neighbouring gates, where the PCell's contact
+# column stood. A stack16 of L 10 um is 0.68 + 160 + 15 x 0.38 = 166.38 um long.
+STACK_END = 0.34
+STACK_GAP = 0.38
+
 # GDS pairs read straight from the device files
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 MIM = (36, 0)
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
@@ -60,6 +70,8 @@ def built(tmp_path_factory):
     for kind in MODELS:
         for nf in FINGERS:
             cells[(kind, nf)] = library.mos(kind, FINGER_W * nf, LENGTH, nf)
+    for kind, count, w, l in STACKS:
+        cells[("stack", kind, count)] = library.mos(kind, w, l, stack=count)
     cells["mim"] = library.mim(MIM_SIDE, MIM_SIDE)
     start = time.monotonic()
     library.build()
@@ -164,6 +176,8 @@ def test_cached_devices_need_no_klayout(built):
     library._run_klayout = refuse
     for (kind, nf) in device_cases():
         assert library.mos(kind, FINGER_W * nf, LENGTH, nf) == built.cells[(kind, nf)]
+    for kind, count, w, l in STACKS:
+        assert library.mos(kind, w, l, 1, stack=count) == built.cells[("stack", kind, count)]
     assert library.mim(MIM_SIDE, MIM_SIDE) == built.cells["mim"]
     devices = library.build()
     print(f"second library loaded {len(devices)} cached devices without KLayout")
@@ -300,6 +314,116 @@ def test_pads_need_a_channel():
     print("gate pads refuse a cell without a channel and a kit without a [gate_pad] table")
 
 
+# Series stacks
+
+def stack(built, kind, count):
+    name = built.cells[("stack", kind, count)]
+    device = built.library.get(name)
+    return device, Drawn(device.gds, name)
+
+
+def stack_cases():
+    return [(kind, count, w, l) for kind, count, w, l in STACKS]
+
+
+def stack_ids():
+    return [f"{kind}-stack{count}" for kind, count, _, _ in STACKS]
+
+
+@pytest.mark.parametrize("kind, count, w, l", stack_cases(), ids=stack_ids())
+def test_stack_is_gates_in_series(built, kind, count, w, l):
+    device, drawn = stack(built, kind, count)
+    terminals = device.terminals
+    diff = drawn.region(ACTIV)
+    channels = sorted((diff & drawn.region(GATPOLY)).each(), key=lambda polygon: polygon.bbox().left)
+    columns = contact_columns(drawn)
+    xs = [round(column[0].center().x * drawn.dbu, 3) for column in columns]
+    print(f"{MODELS[kind]} stack {count} of w {w} l {l}: {len(channels)} gates, contact columns at x = {xs}, "
+          f"finder says {terminals['fingers']} fingers, series {terminals['series']}")
+    assert len(channels) == count and terminals["fingers"] == count and terminals["series"] is True
+    assert diff.count() == 1
+
+    # Check each gate is w by l and the contact columns lie at the two ends only
+    for channel in channels:
+        box = channel.bbox()
+        assert (box.width() * drawn.dbu, box.height() * drawn.dbu) == pytest.approx((l, w))
+    assert len(columns) == 2
+    assert columns[0][0].right < channels[0].bbox().left
+    assert columns[1][0].left > channels[-1].bbox().right
+
+    # Check source is the left column's strip and drain the right one's, each one Metal1 strip
+    (_, source), = terminals["source"]
+    (_, drain), = terminals["drain"]
+    assert covers(source, columns[0], drawn) and covers(drain, columns[1], drawn)
+    for _, box in terminals["source"] + terminals["drain"]:
+        assert drawn.to_box(box) in drawn.boxes(METAL1)
+
+    # Check no Cont or Metal1 is left over the diffusion between the gates
+    between = db.Region(db.Box(channels[0].bbox().right, diff.bbox().bottom, channels[-1].bbox().left, diff.bbox().top))
+    assert (drawn.region(CONT) & between).is_empty()
+    assert (drawn.region(METAL1) & between).is_empty()
+    assert (drawn.region(METAL1_PIN) & between).is_empty()
+
+
+@pytest.mark.parametrize("kind, count, w, l", stack_cases(), ids=stack_ids())
+def test_stack_length_by_hand(built, kind, count, w, l):
+    device, drawn = stack(built, kind, count)
+    length = drawn.region(ACTIV).bbox().width() * drawn.dbu
+    expected = 2 * STACK_END + count * l + (count - 1) * STACK_GAP
+    print(f"{MODELS[kind]} stack {count} of l {l}: diffusion {length:.3f} um long, {expected:.3f} um by hand, "
+          f"cell {device.width:.3f} um wide")
+    assert length == pytest.approx(expected, abs=1e-6)
+    if kind == "nmos":
+        assert device.width == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("kind, count, w, l", stack_cases(), ids=stack_ids())
+def test_stack_gate_pads(built, kind, count, w, l):
+    device, drawn = stack(built, kind, count)
+    gates = sorted(box for _, box in device.terminals["gate"])
+    fingers = sorted(device.terminals["channel"], key=lambda box: box.left)
+    print(f"{MODELS[kind]} stack {count}: {len(gates)} gate pads, {len(gate_contacts(drawn))} poly contacts")
+    assert len(gates) == count and len(gate_contacts(drawn)) == count
+    for pad, finger in zip(sorted(gates, key=lambda box: box.left), fingers):
+        assert pad.left < finger.center().x < pad.right
+        assert (pad.top, pad.bottom) == pytest.approx((PAD_TOP, PAD_BOTTOM))
+    x1, y1, x2, y2 = gate_bar(device)
+    assert (x1, x2) == pytest.approx((gates[0].left, gates[-1].right))
+
+
+def test_parallel_fingers_are_not_series(built):
+    for kind, nf in device_cases():
+        device, _ = mos(built, kind, nf)
+        assert device.terminals["series"] is False
+    print("every parallel device reads as series False")
+
+
+def test_stack_key_differs_from_fingers(built):
+    stacked = built.cells[("stack", "nmos", 2)]
+    fingers = built.library.mos("nmos", 2.0, LENGTH, 2)
+    print(f"stack 2: {stacked}, nf 2 of the same gates: {fingers}")
+    assert "_s2_" in stacked and stacked != fingers
+    assert built.library.mos("nmos", 1.0, LENGTH, 1, stack=1) == built.library.mos("nmos", 1.0, LENGTH, 1)
+    built.library.pending.pop(fingers)
+
+
+def test_finder_refuses_half_stacked_cell(built):
+    device, drawn = mos(built, "nmos", 4)
+    cell = drawn.layout.create_cell("half_stacked")
+    cell.copy_shapes(drawn.cell)
+
+    # Remove the contacts of the middle column only, which leaves fingers 1 and 2 in series
+    middle = contact_columns(drawn)[2]
+    cont = drawn.layout.find_layer(*CONT)
+    for shape in list(cell.shapes(cont).each()):
+        if shape.bbox() in middle:
+            cell.shapes(cont).erase(shape)
+    print(f"removed {len(middle)} contacts of the middle column of an ng 4 device")
+    with pytest.raises(TerminalError, match=r"4 contact columns for 4 fingers, with \[0, 1, 3, 4\]") as caught:
+        find_terminals(built.kit, drawn.layout, cell, "nmos")
+    print(f"  {caught.value}")
+
+
 # MIM unit
 
 def test_plates_of_unit(built):
@@ -381,6 +505,20 @@ def assert_nothing_written(built, request, hint):
 def test_bad_mos_writes_nothing(built, label, kind, w, l, nf, hint):
     print(f"{label}:")
     assert_nothing_written(built, lambda: built.library.mos(kind, w, l, nf), hint)
+
+
+BAD_STACKS = [
+    ("stack 0", 1, 0, "stack must be a positive integer"),
+    ("stack 2.0", 1, 2.0, "stack must be a positive integer"),
+    ("stack True", 1, True, "stack must be a positive integer"),
+    ("stack 2 of nf 2", 2, 2, "a stack's devices have one finger each, got nf 2 with stack 2"),
+]
+
+
+@pytest.mark.parametrize("label, nf, count, hint", BAD_STACKS, ids=[case[0] for case in BAD_STACKS])
+def test_bad_stack_writes_nothing(built, label, nf, count, hint):
+    print(f"{label}:")
+    assert_nothing_written(built, lambda: built.library.mos("nmos", 2.0, 10.0, nf, stack=count), hint)
 
 
 def test_guard_refused(built):

@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from echolattice.devices.pads import PadError, add_gate_pads
+from echolattice.devices.stack import StackError, series_stack
 from echolattice.devices.terminals import TerminalError, find_plates, find_terminals
 
 GENERATOR_TIMEOUT_S = 600
@@ -60,7 +61,7 @@ def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
-def _check_params(kit, kind, w, l, nf, guard):
+def _check_params(kit, kind, w, l, nf, guard, stack=1):
     try:
         model = kit.device_name(kind)
     except Exception as error:
@@ -82,6 +83,12 @@ def _check_params(kit, kind, w, l, nf, guard):
         raise DeviceError(f"{model}: finger width {w / nf:.3f} um is below the kit's minimum {limits['w_min']} um")
     if guard not in (0, 1):
         raise DeviceError(f"{model}: guard must be 0 or 1, got {guard!r}")
+    if not isinstance(stack, int) or isinstance(stack, bool) or stack < 1:
+        raise DeviceError(f"{model}: stack must be a positive integer, got {stack!r}")
+    if stack > 1 and nf > 1:
+        raise DeviceError(f"{model}: a stack's devices have one finger each, got nf {nf} with stack {stack}")
+    if stack > 1 and kit.device_source != "klayout":
+        raise DeviceError(f"{model}: series stacks are not supported with the kit's {kit.device_source} generator")
     return model
 
 
@@ -99,9 +106,13 @@ class DeviceLibrary:
         self.pending = {}
         self.devices = {}
 
-    def mos(self, kind, w, l, nf=1, guard=0):
-        """Request a MOS device with total width w and length l in um, nf fingers."""
-        model = _check_params(self.kit, kind, w, l, nf, guard)
+    def mos(self, kind, w, l, nf=1, stack=1, guard=0):
+        """Request a MOS device with total width w and length l in um, nf fingers.
+
+        With stack K above 1 it is K devices of width w and length l in series on one diffusion, drawn
+        as the kit's PCell of K gates with the contacts between the gates removed.
+        """
+        model = _check_params(self.kit, kind, w, l, nf, guard, stack)
         w = self.kit.snap(w)
         l = self.kit.snap(l)
         finger_w = self.kit.snap(w / nf)
@@ -114,9 +125,14 @@ class DeviceLibrary:
                 raise DeviceError(f"{model}: the kit's PCell draws no guard ring, so guard must be 0")
             params = {"model": model, "pcell": self._pcell(kind), "w": finger_w, "l": l, "nf": nf,
                       "gate_pad": self._gate_pad()}
+
+            # Keep the key of a single device as it was, so that cached cells stay valid
+            if stack > 1:
+                params["stack"] = stack
         key = hashlib.sha1(json.dumps(params, sort_keys=True).encode()).hexdigest()[:10]
         short = "pfet" if kind == "pmos" else "nfet"
-        cell = f"{short}_w{_tag(w)}_l{_tag(l)}_nf{nf}_{key}"
+        count = f"s{stack}" if stack > 1 else f"nf{nf}"
+        cell = f"{short}_w{_tag(w)}_l{_tag(l)}_{count}_{key}"
         self.pending[cell] = (kind, params)
         return cell
 
@@ -241,9 +257,11 @@ class DeviceLibrary:
                     raise DeviceError(f"klayout wrote no GDS for {cell} (exit {result.returncode}):\n{tail}")
                 try:
                     if kind != "cap":
-                        _finish_mos(self.kit, made, cell)
-                    self._load(cell, kind, params, made)
-                except (PadError, TerminalError) as error:
+                        _finish_mos(self.kit, made, cell, params.get("stack", 1))
+                    device = self._load(cell, kind, params, made)
+                    if kind != "cap":
+                        _check_fingers(device, params)
+                except (PadError, StackError, TerminalError) as error:
                     raise DeviceError(f"{cell} from klayout is not usable: {error}") from None
             for cell in missing:
                 shutil.move(str(Path(work) / f"{cell}.gds"), self.root / f"{cell}.gds")
@@ -253,17 +271,30 @@ def _pcell_params(kind, params):
     """PCell parameters as the kit's library takes them, lengths as strings in um."""
     if kind == "cap":
         return {"w": _um(params["w"]), "l": _um(params["l"])}
-    return {"w": _um(params["w"] * params["nf"]), "l": _um(params["l"]), "ng": params["nf"]}
+    gates = params["nf"] * params.get("stack", 1)
+    return {"w": _um(params["w"] * gates), "l": _um(params["l"]), "ng": gates}
 
 
-def _finish_mos(kit, path, cell_name):
+def _finish_mos(kit, path, cell_name, stack=1):
     layout = db.Layout()
     layout.read(str(path))
     cell = layout.cell(cell_name)
     if cell is None:
         raise PadError(f"{path.name} holds no cell {cell_name}")
+    if stack > 1:
+        series_stack(kit, layout, cell, stack)
     add_gate_pads(kit, layout, cell)
     layout.write(str(path))
+
+
+def _check_fingers(device, params):
+    """Check the finder reads the device as drawn: nf fingers in parallel or a stack of gates in series."""
+    stack = params.get("stack", 1)
+    fingers = stack if stack > 1 else params["nf"]
+    found = device.terminals["fingers"], device.terminals["series"]
+    if found != (fingers, stack > 1):
+        raise TerminalError(f"{device.cell_name}: the finder reads {found[0]} fingers, series {found[1]}, "
+                            f"for {fingers} fingers, series {stack > 1}")
 
 
 def _um(value):

@@ -27,6 +27,23 @@ def _columns(contacts, tolerance):
     return [boxes for _, boxes in columns]
 
 
+def _series(cell, columns, channel):
+    """Tell parallel fingers from gates in series by the contact columns between them.
+
+    Parallel fingers have a column on each side of every finger, series gates a column at
+    the two ends only. A cell of one finger counts as parallel.
+    """
+    centres = sorted(polygon.bbox().center().x for polygon in channel.each())
+    places = [sum(1 for x in centres if x < column[0].center().x) for column in columns]
+    fingers = len(centres)
+    if places == list(range(fingers + 1)):
+        return False
+    if fingers > 1 and places == [0, fingers]:
+        return True
+    raise TerminalError(f"cell {cell.name}: {len(columns)} contact columns for {fingers} fingers, "
+                        f"with {places} fingers left of each")
+
+
 def _boxes(region, dbu):
     """Rectangles that make up a region, so a ring comes back as its sides."""
     found = []
@@ -59,7 +76,8 @@ def find_terminals(kit, layout, cell, kind):
 
     Contact columns over the channel's diffusion alternate source and drain from
     the left, contacted poly outside the diffusion is the gate, and contacted tap
-    is the bulk. Each terminal is a list of (layer name, metal box in um), on the
+    is the bulk. Fingers with no column between them are gates in series, whose
+    source is the leftmost column and drain the rightmost, and series is then set. Each terminal is a list of (layer name, metal box in um), on the
     first of the kit's finder metals that the generator drew there. A kit whose
     finder table names no tap layer has no bulk shapes.
     """
@@ -85,13 +103,14 @@ def find_terminals(kit, layout, cell, kind):
     size = min((polygon.bbox().width() for polygon in diff_contacts.each()), default=0)
     columns = _columns(diff_contacts, size)
     fingers = channel.count()
-    if len(columns) != fingers + 1:
-        raise TerminalError(f"cell {cell.name}: {len(columns)} contact columns for {fingers} fingers")
+    series = _series(cell, columns, channel)
 
     # Collect metal over each column
     terminals = {"source": [], "drain": [], "gate": [], "bulk": []}
     for index, boxes in enumerate(columns):
         name = "source" if index % 2 == 0 else "drain"
+        if series:
+            name = "source" if index == 0 else "drain"
         for layer_name, conductor in metals:
             found = _conductor_over(conductor, boxes)
             if not found.is_empty():
@@ -112,6 +131,7 @@ def find_terminals(kit, layout, cell, kind):
     if not terminals["gate"]:
         raise TerminalError(f"cell {cell.name}: no contacted gate found")
     terminals["fingers"] = fingers
+    terminals["series"] = series
     terminals["channel"] = [p.bbox().to_dtype(dbu) for p in channel.each()]
     return terminals
 
