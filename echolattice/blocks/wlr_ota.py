@@ -33,36 +33,73 @@ def _kind(kit, model):
     return kind
 
 
+def _request(kit, library, item):
+    """Request an instance's device and the one its row ends take as dummies.
+
+    A stack's dummy is one device of its width and length, because a dummy stack as long as
+    the unit would triple the row for no better match at the stack's outer gates.
+    """
+    kind = _kind(kit, item["model"])
+    cell = library.mos(kind, item["w"], item["l"], item["nf"], stack=item["stack"])
+    dummy = library.mos(kind, item["w"], item["l"], item["nf"]) if item["stack"] > 1 else cell
+    return cell, dummy
+
+
 def _rows_for(kit, library, sizes, names, rails, limit):
-    """Interleaved rows of the named instances, folded to the row width limit."""
+    """Interleaved rows of the named instances, folded to the row width limit.
+
+    The limit grows to the widest row of one unit and its dummies, so that a long stack fits.
+    Rows share each instance's pairs of units, with odd units in the middle row. Where no such
+    fold fits, as with several long stacks, each unit goes to the shortest row instead.
+    """
     devices = {}
+    dummies = {}
     counts = {}
     for name in names:
-        item = sizes[name]
-        cell = library.mos(_kind(kit, item["model"]), item["w"], item["l"], item["nf"])
+        cell, dummy = _request(kit, library, sizes[name])
         devices[name] = library.get(cell)
-        counts[name] = item["mult"]
-    total = sum((devices[n].width + GAP) * counts[n] for n in names)
+        dummies[name] = library.get(dummy)
+        counts[name] = sizes[name]["mult"]
+    widths = {n: devices[n].width + GAP for n in names}
+    for name in names:
+        single = _one_row(kit, devices, dummies, sizes, {name: 1}, rails)
+        limit = max(limit, single.width)
+    total = sum(widths[n] * counts[n] for n in names)
     first = max(1, math.ceil(total / limit))
 
     # Add rows until the widest one fits
-    widths = {n: devices[n].width + GAP for n in names}
-    for rows in range(first, sum(counts.values()) + 1):
-        built = [_one_row(kit, devices, sizes, share, rails) for share in split_counts(counts, rows, widths)]
-        if max(row.width for row in built) <= limit:
-            return built
-    return built
+    for fold in (split_counts, _spread_counts):
+        for rows in range(first, sum(counts.values()) + 1):
+            shares = fold(counts, rows, widths)
+            if any(not any(share.values()) for share in shares):
+                continue
+            built = [_one_row(kit, devices, dummies, sizes, share, rails) for share in shares]
+            if max(row.width for row in built) <= limit:
+                return built
+    raise ValueError(f"no fold of {', '.join(names)} into rows fits the row width limit of {limit:.1f} um")
 
 
-def _one_row(kit, devices, sizes, share, rails):
+def _spread_counts(counts, rows, widths):
+    """Give each unit in turn to the shortest row, widest instances first."""
+    shares = [{tag: 0 for tag in counts} for _ in range(rows)]
+    lengths = [0.0] * rows
+    for tag in sorted(counts, key=lambda t: -widths[t]):
+        for _ in range(counts[tag]):
+            index = min(range(rows), key=lambda i: (lengths[i], i))
+            shares[index][tag] += 1
+            lengths[index] += widths[tag]
+    return shares
+
+
+def _one_row(kit, devices, dummies, sizes, share, rails):
     order = interleave({n: c for n, c in share.items() if c}, strict=False)
     units = []
     for name in order:
         d, g, s, _ = sizes[name]["nets"]
         units.append(Unit(devices[name], s, d, g, name=name, tag=name))
     rail = rails["VDD"] if _kind(kit, sizes[order[0]]["model"]) == "pmos" else rails["VSS"]
-    left = Unit(units[0].device, rail, rail, rail, name="dummy", tag="dummy")
-    right = Unit(units[-1].device, rail, rail, rail, name="dummy", tag="dummy")
+    left = Unit(dummies[order[0]], rail, rail, rail, name="dummy", tag="dummy")
+    right = Unit(dummies[order[-1]], rail, rail, rail, name="dummy", tag="dummy")
     return make_row(kit, [left] + units + [right])
 
 
@@ -70,6 +107,8 @@ def _pair_rows(kit, library, sizes):
     side_a, side_b = sizes["XMA"], sizes["XMB"]
     if (side_a["w"], side_a["l"], side_a["mult"]) != (side_b["w"], side_b["l"], side_b["mult"]):
         raise ValueError("the pair's two sides differ in size in the schematic")
+    if side_a["stack"] > 1 or side_b["stack"] > 1:
+        raise ValueError("the pair is drawn of single devices, not of stacks")
     fingers = side_a["mult"]
     pattern = "ABBA/BAAB" if fingers % 4 == 0 and fingers >= 8 else "ABBA"
     nets = {}
@@ -95,9 +134,9 @@ def draw(kit, netlist, library):
         raise ValueError(f"{netlist} has instances the floorplan does not place: {', '.join(extra)}")
     rails = {"VDD": "VDD", "VSS": "VSS"}
 
-    # Request every device, then draw them in one Magic run
+    # Request every device, then draw them in one generator run
     for name, item in sizes.items():
-        library.mos(_kind(kit, item["model"]), item["w"], item["l"], item["nf"])
+        _request(kit, library, item)
     library.build()
 
     # Fold every group to the width of the input pair's rows
