@@ -144,6 +144,38 @@ device line parameters        ``W= L= nf= m=`` in um       ``w=..u l=..u ng= m=`
 
 The ``[netlist]`` table names the parameters and their unit on each device line of ``spice()``.
 
+Series stacks
+-------------
+
+On ihp-sg13g2 a long NMOS, longer than the model's 10 um, is a stack of devices in series with one gate net.
+A schematic places it as an instance of the project subcircuit ``sg13_lv_nmos_stackK``, where K is the number
+of devices, with the pins D, G, S and B in that order and the width and length of one device::
+
+    XND1 D1 D1 VSS VSS sg13_lv_nmos_stack16 w=2.8u l=10u m=1
+
+The subcircuit is drawn in ``xschem/ihp-sg13g2/sg13_lv_nmos_stackK.sch`` as K ``sg13_lv_nmos`` devices of
+``ng=1`` from D to S, which ``scripts/stack_schematic.py K`` writes with its symbol. The exported netlist holds the
+block's subcircuit first and the stack subcircuits after it. ``netlist.sizes`` reads such an instance as one device
+of the base model with the width and length of each device, ``nf`` 1 and ``stack`` K. Every other device has
+``stack`` 1. It refuses a stack whose devices differ in size, do not run in one chain from D to S, or whose
+subcircuit the file does not define.
+
+``DeviceLibrary.mos(kind, w, l, nf=1, stack=K)`` draws the kit's PCell with K gates over one diffusion and
+removes the contact columns between them, with their Metal1 strips, so that only the source column at the left
+and the drain column at the right remain. Each gate gets its pad below, as on any device, and the row's gate
+bar joins them. The gates keep the PCell's pitch of L plus 0.38 um, so a stack16 of L 10 um is 166.38 um long
+(``test_stack_length_by_hand`` in ``tests/test_devices_ihp.py``). The terminal finder tells a stack from
+parallel fingers by the contact columns between the gates.
+
+In the OTA a stack is one unit of its row, with its source, drain and gate nets. The dummies at the ends of
+its row are single devices of the stack's width and length. The row width limit grows to the widest row of one
+unit and its two dummies, and where no fold in pairs fits, each unit goes to the shortest row. The input pair
+takes no stacks, and sky130A refuses a stack with a ``DeviceError``.
+
+The sign-off LVS takes a subcircuit whose name begins with ``sg13_`` for a kit device, so a schematic with
+``sg13_lv_nmos_stackK`` instances does not match its layout there. The same netlist with the stacks renamed
+``lv_nmos_stackK`` matches, with each stack's devices in series.
+
 Demonstration cell
 ------------------
 
