@@ -44,7 +44,7 @@ def series_stack(kit, layout, cell, count):
     # Delete the contacts in the gaps
     removed = db.Region()
     for shape in list(cell.shapes(cont_index).each()):
-        if gaps.interacting(db.Region(shape.bbox())).count() and (db.Region(shape.bbox()) - gaps).is_empty():
+        if (db.Region(shape.bbox()) - gaps).is_empty():
             removed.insert(shape.bbox())
             cell.shapes(cont_index).erase(shape)
     if removed.count() == 0:
