@@ -148,12 +148,12 @@ Series stacks
 -------------
 
 On ihp-sg13g2 a long NMOS, longer than the model's 10 um, is a stack of devices in series with one gate net.
-A schematic places it as an instance of the project subcircuit ``sg13_lv_nmos_stackK``, where K is the number
+A schematic places it as an instance of the project subcircuit ``lv_nmos_stackK``, where K is the number
 of devices, with the pins D, G, S and B in that order and the width and length of one device::
 
-    XND1 D1 D1 VSS VSS sg13_lv_nmos_stack16 w=2.8u l=10u m=1
+    XND1 D1 D1 VSS VSS lv_nmos_stack16 w=2.8u l=10u m=1
 
-The subcircuit is drawn in ``xschem/ihp-sg13g2/sg13_lv_nmos_stackK.sch`` as K ``sg13_lv_nmos`` devices of
+The subcircuit is drawn in ``xschem/ihp-sg13g2/lv_nmos_stackK.sch`` as K ``sg13_lv_nmos`` devices of
 ``ng=1`` from D to S, which ``scripts/stack_schematic.py K`` writes with its symbol. The exported netlist holds the
 block's subcircuit first and the stack subcircuits after it. ``netlist.sizes`` reads such an instance as one device
 of the base model with the width and length of each device, ``nf`` 1 and ``stack`` K. Every other device has
@@ -173,7 +173,7 @@ unit and its two dummies, and where no fold in pairs fits, each unit goes to the
 takes no stacks, and sky130A refuses a stack with a ``DeviceError``.
 
 The sign-off LVS takes a subcircuit whose name begins with ``sg13_`` for a kit device, so a schematic with
-``sg13_lv_nmos_stackK`` instances does not match its layout there. The same netlist with the stacks renamed
+``lv_nmos_stackK`` instances does not match its layout there. The same netlist with the stacks renamed
 ``lv_nmos_stackK`` matches, with each stack's devices in series.
 
 Demonstration cell

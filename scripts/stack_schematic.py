@@ -1,6 +1,6 @@
 """Series stack schematics for xschem"""
 
-# Writes xschem/ihp-sg13g2/sg13_lv_nmos_stackK.sch and .sym for each K given on the command
+# Writes xschem/ihp-sg13g2/lv_nmos_stackK.sch and .sym for each K given on the command
 # line: K sg13_lv_nmos devices of ng 1 in series from D to S, one gate net G and one bulk B,
 # with the per-device w and l passed down from the instance.
 
@@ -10,6 +10,10 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 FOLDER = REPO / "xschem" / "ihp-sg13g2"
 MODEL = "sg13_lv_nmos"
+
+# Name stacks without the kit's sg13_ prefix, because signoff takes a subcircuit of that prefix for a kit device
+# and ignores its definition in the cell's netlist.
+STACK_PREFIX = "lv_nmos"
 PITCH = 100
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\n"
 PINS = ("D", "G", "S", "B")
@@ -81,7 +85,7 @@ def main(argv=None):
     for count in args.counts:
         if count < 2:
             parser.error(f"a stack needs at least 2 devices, got {count}")
-        name = f"{MODEL}_stack{count}"
+        name = f"{STACK_PREFIX}_stack{count}"
         (FOLDER / f"{name}.sym").write_text(symbol(count))
         (FOLDER / f"{name}.sch").write_text(schematic(count))
         print(f"stack_schematic: wrote {FOLDER / name}.sch and .sym")

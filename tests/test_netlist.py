@@ -84,7 +84,7 @@ def test_sizes_of_stacked_case():
 @pytest.mark.parametrize("case, message", [
     ("netlist_ihp_stack_l_differs.spice", r"XND1: devices differ in size, XM1 .* l 10 but XM3 .* l 5"),
     ("netlist_ihp_stack_w_differs.spice", r"XND1: devices differ in size, XM1 .* w 1 l 10 but XM2 .* w 2.8"),
-    ("netlist_ihp_stack_missing.spice", "defines no subcircuit sg13_lv_nmos_stack4"),
+    ("netlist_ihp_stack_missing.spice", "defines no subcircuit lv_nmos_stack4"),
     ("netlist_ihp_stack_parallel.spice", "not one series chain from D to S: 2 devices on node D"),
     ("netlist_ihp_stack_garbled.spice", r"line 13: stray token '\?'"),
 ])
@@ -100,12 +100,12 @@ def stacked_text(old, new):
 
 
 @pytest.mark.parametrize("label, old, new, message", [
-    ("stack4 named for 3 devices", "sg13_lv_nmos_stack4", "sg13_lv_nmos_stack3", "holds 4 devices, not the 3"),
+    ("stack4 named for 3 devices", "lv_nmos_stack4", "lv_nmos_stack3", "holds 4 devices, not the 3"),
     ("a gate off G", "XM2 n1 G n2 B", "XM2 n1 n1 n2 B", "XM2 has gate n1 and bulk B"),
     ("a chain that ends off S", "XM4 n3 G S B", "XM4 n3 G n4 B", "ends on n4"),
     ("a device of ng 2", "XM2 n1 G n2 B sg13_lv_nmos w={w} l={l} ng=1", "XM2 n1 G n2 B sg13_lv_nmos w={w} l={l} ng=2",
      "has ng 2 and m 1"),
-    ("an unknown instance parameter", "l=10u m=2", "l=10u ng=2 m=2", "passes ng, which sg13_lv_nmos_stack4 does not"),
+    ("an unknown instance parameter", "l=10u m=2", "l=10u ng=2 m=2", "passes ng, which lv_nmos_stack4 does not"),
     ("a length from an undefined parameter", "XM1 D G n1 B sg13_lv_nmos w={w} l={l}",
      "XM1 D G n1 B sg13_lv_nmos w={w} l={len}", "takes L from {len}"),
 ])
@@ -124,7 +124,7 @@ def test_export_of_stacked_schematic(tmp_path):
     print("exporting tests/cases/stack_mirror.sch, which places the kit folder's stack16 and stack4 symbols")
     path = export("ihp-sg13g2", "stack_mirror", tmp_path, schematic_dir=CASES)
     text = path.read_text()
-    assert text.index(".subckt stack_mirror") < text.index(".subckt sg13_lv_nmos_stack16")
+    assert text.index(".subckt stack_mirror") < text.index(".subckt lv_nmos_stack16")
     devices = sizes(path)
     assert devices == {
         "XND1": dict(model="sg13_lv_nmos", w=2.8, l=10.0, nf=1, mult=1, nets=["IN", "IN", "VSS", "VSS"], stack=16),

@@ -126,7 +126,7 @@ def test_stacked_pair_refused(tmp_path):
     text = CASE.read_text()
     for side in ("XMA D1 D1 VS INP", "XMB D2 D2 VS INN"):
         line = next(line for line in text.splitlines() if line.startswith(side))
-        text = text.replace(line, f"{side} sg13_lv_nmos_stack4 w=10u l=2u m=16")
+        text = text.replace(line, f"{side} lv_nmos_stack4 w=10u l=2u m=16")
     netlist = tmp_path / "pair_stacked.spice"
     netlist.write_text(text)
     library = DeviceLibrary(Kit(KIT), root=tmp_path / "devices")

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {stack_mirror: a stack16 diode beside a stack4 output, for the size table's test of xschem's stack netlist} -200 -200 0 0 0.3 0.3 {}
-C {sg13_lv_nmos_stack16.sym} 0 0 0 0 {name=XND1 w=2.8u l=10u m=1}
-C {sg13_lv_nmos_stack4.sym} 200 0 0 0 {name=XNO1 w=300n l=10u m=2}
+C {lv_nmos_stack16.sym} 0 0 0 0 {name=XND1 w=2.8u l=10u m=1}
+C {lv_nmos_stack4.sym} 200 0 0 0 {name=XNO1 w=300n l=10u m=2}
 N 0 -60 0 -80 {lab=IN}
 N -40 0 -60 0 {lab=IN}
 N 0 60 0 80 {lab=VSS}

@@ -9,13 +9,13 @@ XPT1 NT IB VDD VDD sg13_lv_pmos w=4u l=10u ng=1 m=16
 XPT2 VS IB NT VDD sg13_lv_pmos w=1u l=150n ng=1 m=16
 XMA D1 D1 VS INP sg13_lv_pmos w=10u l=2u ng=2 m=16
 XMB D2 D2 VS INN sg13_lv_pmos w=10u l=2u ng=2 m=16
-XND1 D1 D1 VSS VSS sg13_lv_nmos_stack16 w=2.8u l=10u m=1
-XND2 D2 D2 VSS VSS sg13_lv_nmos_stack16 w=2.8u l=10u m=1
-XBU1 VS D1 BM VSS sg13_lv_nmos_stack16 w=2.8u l=10u m=1
-XBU2 BM D2 VSS VSS sg13_lv_nmos_stack16 w=2.8u l=10u m=1
-XNO1 NO1 D1 VSS VSS sg13_lv_nmos_stack16 w=2.8u l=10u m=1
+XND1 D1 D1 VSS VSS lv_nmos_stack16 w=2.8u l=10u m=1
+XND2 D2 D2 VSS VSS lv_nmos_stack16 w=2.8u l=10u m=1
+XBU1 VS D1 BM VSS lv_nmos_stack16 w=2.8u l=10u m=1
+XBU2 BM D2 VSS VSS lv_nmos_stack16 w=2.8u l=10u m=1
+XNO1 NO1 D1 VSS VSS lv_nmos_stack16 w=2.8u l=10u m=1
 XNC1 OUT VCN NO1 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
-XNO2 NO2 D2 VSS VSS sg13_lv_nmos_stack16 w=2.8u l=10u m=1
+XNO2 NO2 D2 VSS VSS lv_nmos_stack16 w=2.8u l=10u m=1
 XNC2 PG VCN NO2 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
 XPM1 PM1 PG VDD VDD sg13_lv_pmos w=2u l=10u ng=1 m=10
 XPC1 PG PG PM1 VDD sg13_lv_pmos w=1u l=2u ng=1 m=1
@@ -23,11 +23,11 @@ XPM2 PM2 PG VDD VDD sg13_lv_pmos w=2u l=10u ng=1 m=10
 XPC2 OUT PG PM2 VDD sg13_lv_pmos w=1u l=2u ng=1 m=1
 XPR1 NR IB VDD VDD sg13_lv_pmos w=4u l=10u ng=1 m=4
 XPR2 VCN IB NR VDD sg13_lv_pmos w=1u l=150n ng=1 m=4
-XNB VCN VCN VSS VSS sg13_lv_nmos_stack4 w=300n l=10u m=1
+XNB VCN VCN VSS VSS lv_nmos_stack4 w=300n l=10u m=1
 .ends
 
-* expanding   symbol:  sg13_lv_nmos_stack16.sym # of pins=4
-.subckt sg13_lv_nmos_stack16 D G S B  w=1u l=10u
+* expanding   symbol:  lv_nmos_stack16.sym # of pins=4
+.subckt lv_nmos_stack16 D G S B  w=1u l=10u
 *.PININFO D:B G:B S:B B:B
 XM1 D G n1 B sg13_lv_nmos w={w} l={l} ng=1 m=1
 XM2 n1 G n2 B sg13_lv_nmos w={w} l={l} ng=1 m=1
@@ -48,8 +48,8 @@ XM16 n15 G S B sg13_lv_nmos w={w} l={l} ng=1 m=1
 .ends
 
 
-* expanding   symbol:  sg13_lv_nmos_stack4.sym # of pins=4
-.subckt sg13_lv_nmos_stack4 D G S B  w=1u l=10u
+* expanding   symbol:  lv_nmos_stack4.sym # of pins=4
+.subckt lv_nmos_stack4 D G S B  w=1u l=10u
 *.PININFO D:B G:B S:B B:B
 XM1 D G n1 B sg13_lv_nmos w={w} l={l} ng=1 m=1
 XM2 n1 G n2 B sg13_lv_nmos w={w} l={l} ng=1 m=1
