@@ -46,13 +46,13 @@ A run that is killed exits non-zero and fails too. `make signoff` runs every con
 
 | Target | Result |
 |---|---|
-| `make all` | every block and view on every kit built so far |
-| `make ota KIT=sky130A` | the wide-linear-range OTA on one kit, in `build/KIT/wlr_ota/` |
+| `make all` | every block and view on every kit built so far: the OTA and prim_demo on both kits, the section on sky130A |
+| `make ota KIT=sky130A` | the wide-linear-range OTA on one kit (sky130A or ihp-sg13g2), in `build/KIT/wlr_ota/` |
 | `make sos KIT=sky130A` | the second-order section's netlists, GDS and LEF on one kit, in `build/KIT/sos_lowpass/` |
-| `make prim-demo KIT=sky130A` | the primitives' demonstration cell, a pair and a mirror in one guard ring, in `build/KIT/prim_demo/` |
+| `make prim-demo KIT=sky130A` | the primitives' demonstration cell, a pair and a mirror in one guard ring, on one kit, in `build/KIT/prim_demo/` |
 | `make views` | copies the section's built LEF into `lef/`, the committed view that signoff compares with each new build |
 | `make layout-picture` | the datasheet's picture of the section's layout in `doc/figures/`, drawn with KLayout |
-| `make ota-char` | the OTA's transfer, operating-point and coupling benches on its extracted netlist at every locked corner |
+| `make ota-char KIT=sky130A` | the OTA's benches of that kit's configuration on its extracted netlist at every locked corner, in `build/char/KIT/wlr_ota/` |
 | `make mc-long` | the section's offset bench over 300 mismatch samples at tt, with their mean and sigma (not run in CI) |
 | `make datasheet-plots` | the section datasheet's Bode, THD and offset plots in `doc/figures/`, from fresh ac and thd runs and the samples of `make mc-long` (installs matplotlib into `.venv`) |
 | `make signoff` | `make all`, then `signoff run` on every configuration |
