@@ -205,7 +205,8 @@ The architecture's figures hold at Vds = 0.6 V: a W 4 um, L 4 um device passes 1
 stack of four W 0.5 um, L 10 um devices 0.18 nA. At 1.32 V they pass 15.7 nA and 0.19 nA. The current falls
 only as about the square root of L, and at tt and 27 C it is about 20 times lower. A device at Vgs = 0
 carries exp(-Vgs / (n UT)) of what it carries at its working Vgs, so a device passes less than a fifth of its
-branch current at Vgs = 0 only when its working Vgs is above n UT ln 5, about 75 mV at 70 C.
+branch current at Vgs = 0 only when its working Vgs is above n UT ln 5, about 60 mV to 75 mV at 70 C (UT is
+29.6 mV and n is 1.3 to 1.6).
 
 Limits of these figures
 -----------------------
