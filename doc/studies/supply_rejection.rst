@@ -41,9 +41,10 @@ Running the study
 
 You run the study from the repository root with ::
 
-    python3 benches/studies/supply/run.py [--netlist PATH] [--corners tt,ss,ff] [--out build/studies/supply]
+    python3 benches/studies/supply/run.py [--kit sky130A] [--netlist PATH] [--corners tt,ss,ff] [--out build/studies/supply]
 
-The default netlist is ``build/sky130A/wlr_ota/wlr_ota.spice``, which ``make ota-sky130A`` writes. The script
+The default netlist is ``build/sky130A/wlr_ota/wlr_ota.spice``, which ``make ota-sky130A`` writes. ``--kit
+ihp-sg13g2`` runs the same study on that kit (see On ihp-sg13g2 below). The script
 refuses a netlist that is older than the schematic named in its first line. To study the first OTA, you netlist
 the schematic of commit c1399b2 with the project's export and point the script at it ::
 
@@ -270,3 +271,74 @@ the wells do not cover, and a few femtofarads of direct coupling into V1 and VOU
 3.3 dB to spare. The study reads one corner at a time on the nominal extraction, and like the schematic study
 it leaves out mismatch and the supply coupling of whatever drives the IB pins.
 
+
+On ihp-sg13g2
+-------------
+
+The same study runs on the ihp-sg13g2 OTA, whose instance and net names are those of the sky130A OTA. You
+write its schematic netlist and run the study with ::
+
+    python -m echolattice.netlist wlr_ota --kit ihp-sg13g2 --out build/ihp-sg13g2/wlr_ota
+    python3 benches/studies/supply/run.py --kit ihp-sg13g2
+
+which writes its tables under ``build/studies/supply_sg13g2/``. On this kit the study differs in these points.
+
+* The corners are tt at 1.2 V and 27 C, ss at 1.08 V and 0 C, and ff at 1.32 V and 70 C, with the device
+  models of ``cornerMOSlv.lib`` and the capacitor corners cap_typ, cap_wcs and cap_bcs of ``cornerCAP.lib``,
+  as in the locked corners.
+* The inputs and OUT sit at 0.6 V, and the trim starts from 2 nA.
+* The section uses the capacitors that the OTA's datasheet chose, C1 = 3.75 pF and C2 = 2.75 pF as 15 and 11
+  ``cap_cmim`` units of W = L = 12.86 um.
+* The kit's PSP models compute their junctions from W and ng when the netlist gives none. Every device
+  therefore has a junction row, and its copy gives the device areas of 1e-49 m2 and perimeters of 0, which the
+  model takes as given.
+* reltol stays at its default, because a tighter one makes the operating point fail below about 1 nA. The
+  junction shares of G therefore scatter by about 0.1 pS.
+
+The figures below come from ``python3 benches/studies/supply/run.py --kit ihp-sg13g2`` on the schematic of
+commit 3165ef6 (schematic blob 1726349). The trimmed IB, 1.7223 nA at tt, 1.6230 nA at ss and 1.8872 nA at
+ff, agrees with the well-coupling study's rows on this kit to the fourth digit.
+
+The section at the trimmed bias. Gains are in dB.
+
+======  ======  ===========  ===========  ==========  ===========  ===========
+Corner  IB nA   VOUT / VIN   VOUT / VDD   psrr_1k_db  VOUT / VIN   VOUT / VDD
+                at 1 kHz     at 1 kHz                 at 1 MHz     at 1 MHz
+======  ======  ===========  ===========  ==========  ===========  ===========
+tt      1.7223  0.93         -34.66       35.59       -34.35       -47.75
+ss      1.6230  0.85         -35.45       36.30       -34.66       -47.91
+ff      1.8872  0.23         -31.48       31.71       -33.91       -47.62
+======  ======  ===========  ===========  ==========  ===========  ===========
+
+The admittance from VDD into OUT at 1 kHz, with the shares of C in fF and of G in pS. Every device's
+junction row not listed is below 0.1 fF and 0.4 pS at each corner.
+
+============================================  =======  =======  =======  =======  =======  =======
+Item                                          C (fF)                     G (pS)
+--------------------------------------------  -------------------------  -------------------------
+\                                             tt       ss       ff       tt       ss       ff
+============================================  =======  =======  =======  =======  =======  =======
+XNC2 junctions                                1.16     1.28     1.04     0.29     0.26     0.21
+XPC2 junctions                                0.29     0.32     0.27     0.04     -0.01    0.02
+XPT2 junctions                                0.03     0.00     0.05     0.35     0.35     0.29
+XNO2 with XNC2, path beyond its junctions     55.1     51.0     24.1     1220     2968     1348
+Remainder                                     -57.5    -62.5    -27.4    -867     -2605    -891
+Total                                         -0.97    -9.84    -1.97    355.3    364.4    457.6
+XNO1 with XNC1 replaced (cross-check)         -58.6    -63.5    -28.6    -1025    -2817    -1035
+============================================  =======  =======  =======  =======  =======  =======
+
+On this kit the section reads psrr_1k_db of 31.7 dB to 36.3 dB on the schematic, below the 40 dB row and the
+46 dB schematic target. The capacitive part is small: the junctions of the narrow XNC2 and XPC2 give 1.0 fF to
+1.3 fF and 0.3 fF, and the total C is between -10 fF and -1 fF. The conductance decides the figure. G is
+355 pS to 458 pS, and with C1 and C2 of about 3.2 pF, 355 pS into a node of about 50 Mohm at 1 kHz gives the
+-35 dB that the section reads at tt.
+
+As on sky130A, the two halves of the mirror carry copies of a supply current that reach both diode nodes
+alike. Here they are 1 nS to 3 nS each and cancel to within 355 pS to 458 pS, so the shares of the stacks tell
+the size of the copies rather than where the rest comes from. The study's items do not locate the conductance
+that remains. The OTA's datasheet notes that the PMOS output mirror's lower devices XPM1 and XPM2 run with
+little drain voltage under the narrow, long cascodes XPC1 and XPC2, so the output branch on OUT is most likely
+a weak cascode whose source side follows VDD while OUT is held. That is a reading of the circuit, not a
+measured share, and a share of the PMOS output branch is the next item this study needs on this kit.
+
+The limits of the sky130A study hold here too, and the figures are on the schematic with no layout.

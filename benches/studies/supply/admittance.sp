@@ -1,11 +1,11 @@
 wlr_ota supply study: admittance from VDD into OUT with OUT held
 
-.lib {models} {corner}
+{libraries}
 .temp {temp}
 .include {netlist}
 
 * Resolve sub-nanoampere bias currents
-.options gmin=1e-15 reltol=1e-5 abstol=1e-16
+{options}
 
 vsup vdd 0 {vdd} ac 1
 vinp inp 0 {vin}

@@ -4,6 +4,7 @@ import argparse
 import csv
 import hashlib
 import math
+import os
 import re
 import subprocess
 import sys
@@ -21,6 +22,28 @@ CORNERS = {"tt": (1.8, 27), "ss": (1.62, 0), "ff": (1.98, 70)}
 DEFAULT_NETLIST = ROOT / "build" / "sky130A" / "wlr_ota" / "wlr_ota.spice"
 DEFAULT_OUT = ROOT / "build" / "studies" / "supply"
 SUBCKT = "wlr_ota"
+
+# Kits. On ihp-sg13g2 the capacitor follows the corner as in the locked corners, and the options keep reltol at its
+# default, because a tighter one makes the PSP operating point fail below about 1 nA.
+KITS = {
+    "sky130A": dict(
+        corners=CORNERS, level=1.2, ib_start=4e-9, netlist=DEFAULT_NETLIST, out=DEFAULT_OUT,
+        options=".options gmin=1e-15 reltol=1e-5 abstol=1e-16",
+        capacitors="* MIM units of 0.25 pF, 20 for C1 and 11 for C2, top plate on the signal\n"
+                   "xc1 v1 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=20 m=20\n"
+                   "xc2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=11 m=11",
+        devices=()),
+    "ihp-sg13g2": dict(
+        corners={"tt": (1.2, 27), "ss": (1.08, 0), "ff": (1.32, 70)}, level=0.6, ib_start=2e-9,
+        netlist=ROOT / "build" / "ihp-sg13g2" / "wlr_ota" / "wlr_ota.spice",
+        out=ROOT / "build" / "studies" / "supply_sg13g2",
+        options=".options gmin=1e-15 abstol=1e-15",
+        capacitors="* cap_cmim units of 0.25 pF, 15 for C1 and 11 for C2, top plate on the signal\n"
+                   "xc1 v1 0 cap_cmim w=12.86u l=12.86u m=15\n"
+                   "xc2 vout 0 cap_cmim w=12.86u l=12.86u m=11",
+        devices=("sg13_lv_nmos", "sg13_lv_pmos"),
+        capacitor_corners={"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs"}),
+}
 
 # Operating point and frequencies
 VIN = 1.2
@@ -145,20 +168,42 @@ def _insert_before_ends(lines, new_line):
     lines.insert(ends[0], (new_line, None))
 
 
-def junction_instances(text):
-    """Instances that carry any of the junction areas and perimeters, in netlist order."""
-    names = [tokens[0] for _, tokens in _device_lines(text)
-             if tokens and any(_key(token) in JUNCTION_KEYS for token in tokens)]
+def _model(tokens):
+    first_param = next((k for k, token in enumerate(tokens) if "=" in token), len(tokens))
+    return tokens[first_param - 1]
+
+
+def junction_instances(text, kit="sky130A"):
+    """Instances that carry any of the junction areas and perimeters, in netlist order. The ihp-sg13g2 devices
+    compute theirs from W and ng, so every device of the kit counts."""
+    models = {model.lower() for model in KITS[kit]["devices"]}
+    names = []
+    for _, tokens in _device_lines(text):
+        if not tokens:
+            continue
+        if any(_key(token) in JUNCTION_KEYS for token in tokens):
+            names.append(tokens[0])
+        elif _model(tokens).lower() in models:
+            names.append(tokens[0])
     if not names:
         raise StudyError("the netlist has no instance with junction areas")
     return names
 
 
-def zero_junctions(text, instance):
-    """The netlist with ad, as, pd and ps of one instance set to 0."""
+def zero_junctions(text, instance, kit="sky130A"):
+    """The netlist with ad, as, pd and ps of one instance set to 0.
+
+    An ihp-sg13g2 device computes its junctions when as is 0 or absent, so it gets areas of 1e-49 m2, which the
+    model takes as given, and perimeters of 0.
+    """
     lines = _device_lines(text)
     k = _find(lines, instance)
     tokens = list(lines[k][1])
+    if KITS[kit]["devices"]:
+        tokens = [token for token in tokens if _key(token) not in JUNCTION_KEYS]
+        tokens += ["as=1e-49", "ad=1e-49", "ps=0", "pd=0"]
+        lines[k] = (" ".join(tokens), tokens)
+        return _join(lines)
     zeroed = set()
     for position, token in enumerate(tokens):
         key = _key(token)
@@ -250,15 +295,26 @@ def provenance(netlist):
 
 # Simulation
 
-def simulate(deck_name, run_dir, values):
+def spiceinit(kit):
+    """The .spiceinit of a run: the kit's own on ihp-sg13g2, which loads the PSP models, with one thread."""
+    if kit == "sky130A":
+        return SPICEINIT
+    path = Path(Kit(kit).path("spice_init"))
+    if not path.is_file():
+        raise StudyError(f"the kit's {path} is missing")
+    return path.read_text() + "\nset num_threads=1\n"
+
+
+def simulate(deck_name, run_dir, values, kit="sky130A"):
     """Run one deck in its own folder with one ngspice thread and return the log."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / ".spiceinit").write_text(spiceinit(kit))
     deck = (HERE / deck_name).read_text().format(**values)
     (run_dir / deck_name).write_text(deck)
+    environment = dict(os.environ, PDK=kit) if kit != "sky130A" else None
     try:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir, capture_output=True, text=True,
-                                timeout=NGSPICE_HANG_GUARD_S)
+                                timeout=NGSPICE_HANG_GUARD_S, env=environment)
     except FileNotFoundError:
         raise StudyError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
@@ -270,18 +326,33 @@ def simulate(deck_name, run_dir, values):
     return log
 
 
-def _common(models, corner, netlist):
-    vdd, temp = CORNERS[corner]
-    return dict(models=models, corner=corner, temp=temp, vdd=vdd, vin=VIN, vout=VOUT, netlist=Path(netlist).resolve())
+def models_of(kit):
+    """The model file on sky130A, the model folder on ihp-sg13g2."""
+    if kit == "sky130A":
+        return Kit(kit).path("spice_lib")
+    return str(Path(Kit(kit).path("spice_init")).parent / "models")
 
 
-def trim_section(models, netlist, corner, run_dir):
+def _common(models, corner, netlist, kit="sky130A"):
+    settings = KITS[kit]
+    vdd, temp = settings["corners"][corner]
+    if kit == "sky130A":
+        libraries = f".lib {models} {corner}"
+    else:
+        libraries = (f".lib {models}/cornerMOSlv.lib mos_{corner}\n"
+                     f".lib {models}/cornerCAP.lib {settings['capacitor_corners'][corner]}")
+    return dict(libraries=libraries, options=settings["options"], capacitors=settings["capacitors"],
+                corner=corner, temp=temp, vdd=vdd, vin=settings["level"], vout=settings["level"],
+                netlist=Path(netlist).resolve())
+
+
+def trim_section(models, netlist, corner, run_dir, kit="sky130A"):
     """Trim the section to f0 at equal bias, then read its response to VIN and to VDD."""
-    values = _common(models, corner, netlist)
-    values.update(ib_start=f"{IB_START:.6e}", ib_min=f"{IB_MIN:.6e}", ib_max=f"{IB_MAX:.6e}",
+    values = _common(models, corner, netlist, kit)
+    values.update(ib_start=f"{KITS[kit]['ib_start']:.6e}", ib_min=f"{IB_MIN:.6e}", ib_max=f"{IB_MAX:.6e}",
                   max_steps=TRIM_STEPS, tolerance=F0_TOLERANCE, f_target=f"{F_TARGET:g}", f_high=f"{F_HIGH:g}",
                   f_start=f"{F_TARGET / 100:g}", f_stop=f"{F_TARGET * 100:g}")
-    log = simulate("section.sp", run_dir, values)
+    log = simulate("section.sp", run_dir, values, kit)
     for line in re.findall(r"^trim step .*$", log, re.M):
         print(f"  {corner}: {line}", flush=True)
     result = check_trim(parse_figures(log, TRIM_FIGURES), corner)
@@ -289,18 +360,18 @@ def trim_section(models, netlist, corner, run_dir):
     return result
 
 
-def admittance(models, netlist, corner, ib, run_dir):
+def admittance(models, netlist, corner, ib, run_dir, kit="sky130A"):
     """G and C from VDD into OUT of one OTA at F_TARGET, OUT and the inputs held."""
-    values = _common(models, corner, netlist)
+    values = _common(models, corner, netlist, kit)
     values.update(ib=f"{ib:.9e}", frequency=f"{F_TARGET:g}")
-    figures = parse_figures(simulate("admittance.sp", run_dir, values), ("y_real", "y_imag"))
+    figures = parse_figures(simulate("admittance.sp", run_dir, values, kit), ("y_real", "y_imag"))
     return conductance_capacitance(figures["y_real"], figures["y_imag"], F_TARGET)
 
 
-def stack_current(models, netlist, corner, ib, run_dir):
-    values = _common(models, corner, netlist)
+def stack_current(models, netlist, corner, ib, run_dir, kit="sky130A"):
+    values = _common(models, corner, netlist, kit)
     values.update(ib=f"{ib:.9e}", probe=STACK_PROBE.lower())
-    current = parse_figures(simulate("stack_current.sp", run_dir, values), ("stack_a",))["stack_a"]
+    current = parse_figures(simulate("stack_current.sp", run_dir, values, kit), ("stack_a",))["stack_a"]
     if not current > 0:
         raise StudyError(f"{corner}: the stack carries {current} A, not a positive current")
     return current
@@ -346,16 +417,20 @@ def print_table(title, header, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=str(DEFAULT_NETLIST), help="OTA netlist with .subckt wlr_ota")
+    parser.add_argument("--kit", default="sky130A", choices=sorted(KITS))
+    parser.add_argument("--netlist", help="OTA netlist with .subckt wlr_ota (default: the kit's schematic netlist)")
     parser.add_argument("--corners", default="tt,ss,ff", help="comma-separated locked corners")
-    parser.add_argument("--out", default=str(DEFAULT_OUT), help="run folder and tables")
+    parser.add_argument("--out", help="run folder and tables (default: build/studies/supply, with _sg13g2 on ihp-sg13g2)")
     args = parser.parse_args(argv)
+    kit = args.kit
+    settings = KITS[kit]
     corners = args.corners.split(",")
-    unknown = [corner for corner in corners if corner not in CORNERS]
+    unknown = [corner for corner in corners if corner not in settings["corners"]]
     if unknown or len(set(corners)) != len(corners):
-        parser.error(f"corners must be distinct names among {', '.join(CORNERS)}, not {args.corners}")
-    netlist = Path(args.netlist).resolve()
-    out = Path(args.out).resolve()
+        parser.error(f"corners must be distinct names among {', '.join(settings['corners'])}, not {args.corners}")
+    netlist = Path(args.netlist or settings["netlist"]).resolve()
+    out = Path(args.out or settings["out"]).resolve()
+    level = settings["level"]
 
     # Check the netlist
     if not netlist.is_file():
@@ -364,9 +439,9 @@ def main(argv=None):
     if not re.search(rf"^\.subckt\s+{SUBCKT}\b", text, re.M | re.I):
         raise StudyError(f"{netlist} has no .subckt {SUBCKT}")
     source = provenance(netlist)
-    instances = junction_instances(text)
-    models = Kit("sky130A").path("spice_lib")
-    print(f"supply study: {netlist}, corners {', '.join(corners)}, {len(instances)} instances with junctions",
+    instances = junction_instances(text, kit)
+    models = models_of(kit)
+    print(f"supply study on {kit}: {netlist}, corners {', '.join(corners)}, {len(instances)} instances with junctions",
           flush=True)
     if source["schematic_blob"]:
         print(f"  schematic {source['schematic']}, git blob {source['schematic_blob']}", flush=True)
@@ -379,21 +454,21 @@ def main(argv=None):
     copies = out / "netlists"
     copies.mkdir(parents=True, exist_ok=True)
     for name in instances:
-        (copies / f"zero_{name}.spice").write_text(zero_junctions(text, name))
+        (copies / f"zero_{name}.spice").write_text(zero_junctions(text, name, kit))
     stacks = {"stack": STACK, "other_stack": OTHER_STACK}
     for key, stack in stacks.items():
         (copies / f"{key}_probe.spice").write_text(stack_probe(text, stack))
 
     # Trim the section at each corner
     print("trimming the section", flush=True)
-    trims = in_parallel([(corner, trim_section, (models, netlist, corner, out / corner / "section"))
+    trims = in_parallel([(corner, trim_section, (models, netlist, corner, out / corner / "section", kit))
                          for corner in corners])
 
     # Read the stacks' operating currents at the trimmed bias
     print("reading the operating current of each output stack", flush=True)
     currents = in_parallel([((corner, key), stack_current,
                              (models, copies / f"{key}_probe.spice", corner, trims[corner]["ib_a"],
-                              out / corner / f"{key}_current"))
+                              out / corner / f"{key}_current", kit))
                             for corner in corners for key in stacks])
     for (corner, key), current in currents.items():
         (copies / f"{key}_sink_{corner}.spice").write_text(stack_sink(text, current, stacks[key]))
@@ -403,19 +478,19 @@ def main(argv=None):
     jobs = []
     for corner in corners:
         ib = trims[corner]["ib_a"]
-        jobs.append(((corner, "total"), admittance, (models, netlist, corner, ib, out / corner / "total")))
+        jobs.append(((corner, "total"), admittance, (models, netlist, corner, ib, out / corner / "total", kit)))
         for key in stacks:
             jobs.append(((corner, key), admittance,
-                         (models, copies / f"{key}_sink_{corner}.spice", corner, ib, out / corner / f"{key}_sink")))
+                         (models, copies / f"{key}_sink_{corner}.spice", corner, ib, out / corner / f"{key}_sink", kit)))
         for name in instances:
             jobs.append(((corner, name), admittance,
-                         (models, copies / f"zero_{name}.spice", corner, ib, out / corner / f"zero_{name}")))
+                         (models, copies / f"zero_{name}.spice", corner, ib, out / corner / f"zero_{name}", kit)))
     measured = in_parallel(jobs)
 
     # Build the tables
     trim_rows, admittance_rows, stack_rows, share_rows, section_rows = [], [], [], [], []
     for corner in corners:
-        vdd, temp = CORNERS[corner]
+        vdd, temp = settings["corners"][corner]
         t = trims[corner]
         total = measured[(corner, "total")]
         trim_rows.append((corner, vdd, temp, number(t["ib_a"] * 1e9, 4), number(t["f0_hz"], 2), int(t["trim_steps"])))
@@ -438,7 +513,7 @@ def main(argv=None):
          [tuple(source.values())]),
         ("trim", "Section trimmed to f0 = 1 kHz at equal bias",
          ("corner", "vdd_v", "temp_c", "ib_na", "f0_hz", "trim_steps"), trim_rows),
-        ("admittance", "Admittance from VDD into OUT at 1 kHz, OUT held at 1.2 V",
+        ("admittance", f"Admittance from VDD into OUT at 1 kHz, OUT held at {level:g} V",
          ("corner", "ib_na", "g_ps", "c_ff"), admittance_rows),
         ("stacks", "Output stacks replaced by an ideal sink of their operating current",
          ("corner", "stack", "current_na", "share_g_ps", "share_c_ff"), stack_rows),

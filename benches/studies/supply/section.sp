@@ -1,11 +1,11 @@
 wlr_ota supply study: section trimmed to f0, then its response to VIN and to VDD
 
-.lib {models} {corner}
+{libraries}
 .temp {temp}
 .include {netlist}
 
 * Resolve sub-nanoampere bias currents
-.options gmin=1e-15 reltol=1e-5 abstol=1e-16
+{options}
 
 vsup vdd 0 {vdd} ac 0
 vin vin 0 dc {vin} ac 1
@@ -16,9 +16,7 @@ x2 vdd 0 v1 vout vout ib2 wlr_ota
 i1 ib1 0 {ib_start}
 i2 ib2 0 {ib_start}
 
-* MIM units of 0.25 pF, 20 for C1 and 11 for C2, top plate on the signal
-xc1 v1 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=20 m=20
-xc2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=11 m=11
+{capacitors}
 
 .nodeset v(v1)={vin} v(vout)={vin}
 

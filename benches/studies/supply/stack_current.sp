@@ -1,11 +1,11 @@
 wlr_ota supply study: operating current of the NMOS stack on the PMOS mirror's diode node
 
-.lib {models} {corner}
+{libraries}
 .temp {temp}
 .include {netlist}
 
 * Resolve sub-nanoampere bias currents
-.options gmin=1e-15 reltol=1e-5 abstol=1e-16
+{options}
 
 vsup vdd 0 {vdd}
 vinp inp 0 {vin}
