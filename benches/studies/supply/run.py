@@ -420,7 +420,7 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130A", choices=sorted(KITS))
     parser.add_argument("--netlist", help="OTA netlist with .subckt wlr_ota (default: the kit's schematic netlist)")
     parser.add_argument("--corners", default="tt,ss,ff", help="comma-separated locked corners")
-    parser.add_argument("--out", help="run folder and tables (default: build/studies/supply, with _sg13g2 on ihp-sg13g2)")
+    parser.add_argument("--out", help="run folder and tables (default: build/studies/supply, or supply_sg13g2)")
     args = parser.parse_args(argv)
     kit = args.kit
     settings = KITS[kit]
@@ -481,7 +481,8 @@ def main(argv=None):
         jobs.append(((corner, "total"), admittance, (models, netlist, corner, ib, out / corner / "total", kit)))
         for key in stacks:
             jobs.append(((corner, key), admittance,
-                         (models, copies / f"{key}_sink_{corner}.spice", corner, ib, out / corner / f"{key}_sink", kit)))
+                         (models, copies / f"{key}_sink_{corner}.spice", corner, ib, out / corner / f"{key}_sink",
+                          kit)))
         for name in instances:
             jobs.append(((corner, name), admittance,
                          (models, copies / f"zero_{name}.spice", corner, ib, out / corner / f"zero_{name}", kit)))
