@@ -141,17 +141,48 @@ def test_branch_replicas_carry_the_supply_current(stacked_deck):
     assert values["sunk_na"] == pytest.approx(values["supply_na"], rel=TOLERANCE)
 
 
-def test_series_pairs_read_one_current(stacked_deck):
+@pytest.fixture(scope="module")
+def typical(stacked_deck):
     folder, deck, _ = stacked_deck
-    values = run_ihp(deck, STACKED, folder / "tt", "tt")
+    return run_ihp(deck, STACKED, folder / "tt", "tt")
+
+
+def reversed_netlist(folder):
+    """The stacked case with the OTA's device lines in the opposite order."""
+    lines = STACKED.read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt wlr_ota"))
+    stop = next(k for k, line in enumerate(lines) if k > start and line.lower().startswith(".ends"))
+    devices = [line for line in lines[start + 1:stop] if line.startswith("X")]
+    others = [line for line in lines[start + 1:stop] if not line.startswith("X")]
+    path = folder / "wlr_ota_reversed.spice"
+    path.write_text("\n".join(lines[:start + 1] + others + devices[::-1] + lines[stop:]) + "\n")
+    return path
+
+
+def test_series_pairs_read_one_current(typical):
+    values = typical
     assert values["branch_100hz_na_xbu1"] == pytest.approx(values["branch_100hz_na_xbu2"], rel=TOLERANCE)
     assert values["branch_100hz_na_xnc1"] == pytest.approx(values["branch_100hz_na_xno1"], rel=TOLERANCE)
     assert values["leak_ratio_max"] == max(values[f"leak_ratio_{name.lower()}"] for name in DIODE_GATED)
 
 
-def test_ratio_is_leakage_over_branch_and_grows_hot(stacked_deck):
+def test_worst_device_does_not_depend_on_order(stacked_deck, typical):
+    folder, _, names = stacked_deck
+    netlist = reversed_netlist(folder)
+    deck = folder / "leakage_reversed.sp"
+    assert leakage_deck.write(netlist, deck) == names[::-1]
+    values = run_ihp(deck, netlist, folder / "tt_reversed", "tt")
+
+    # Compare within the solver's tolerance, because ngspice orders its matrix by the netlist
+    assert values["leak_ratio_max"] == max(values[f"leak_ratio_{name.lower()}"] for name in names)
+    assert values["leak_ratio_max"] == pytest.approx(typical["leak_ratio_max"], rel=TOLERANCE)
+    for name in names:
+        tag = f"leak_ratio_{name.lower()}"
+        assert values[tag] == pytest.approx(typical[tag], rel=TOLERANCE)
+
+
+def test_ratio_is_leakage_over_branch_and_grows_hot(stacked_deck, typical):
     folder, deck, _ = stacked_deck
-    typical = run_ihp(deck, STACKED, folder / "tt_sense", "tt")
     hot = run_ihp(deck, STACKED, folder / "ff", "ff")
     for values in (typical, hot):
         assert values["leak_100hz_na_xnd1"] < values["branch_100hz_na_xnd1"]
