@@ -93,8 +93,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=XPB1 w=4u l=10u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=XPB2 w=1u l=150n ng=1 m=1 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -400 0 0 {name=XPT1 w=4u l=10u ng=1 m=16 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -250 0 0 {name=XPT2 w=1u l=150n ng=1 m=16 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=XMA w=10u l=2u ng=2 m=15 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -100 0 0 {name=XMB w=10u l=2u ng=2 m=15 model=sg13_lv_pmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=XMA w=10u l=2u ng=2 m=16 model=sg13_lv_pmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -100 0 0 {name=XMB w=10u l=2u ng=2 m=16 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=XND1 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 100 0 0 {name=XND2 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=XBU1 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
