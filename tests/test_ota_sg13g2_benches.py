@@ -17,11 +17,13 @@ CASES = Path(__file__).parent / "cases"
 POST = BENCHES / "ota" / "op_post.py"
 TOLERANCE = 0.02
 VDD = 1.2
-C1 = 3.75e-12
-C2 = 2.75e-12
-OP_CINT = 4.2e-12
+C1 = 4.25e-12
+C2 = 1.25e-12
+OP_CINT = 4.7e-12
 CMIM_UNIT_F = 1.5e-3 * 12.86 ** 2 * 1e-12 + 40e-18 * 4 * 12.86
 POINTS = ((1, 100), (2, 1000), (3, 10000))
+OFFSET_DECK = BENCHES / "ota_sg13g2" / "offset.sp"
+OFFSET_FIGURES = ["gm_ns", "iref_na", "vos_mv"]
 
 # Lines in which each ihp-sg13g2 deck may differ from its sky130A original
 CHANGED = {
@@ -30,8 +32,8 @@ CHANGED = {
                     ".param cint=3.873p step=5m", ".param ratio=8",
                     ".options abstol=1e-16 reltol=1e-6 vntol=1e-9 gmin=1e-15",
                     "vinn inn 0 1.2", "vout out 0 1.2"],
-        "ihp-sg13g2": ["* C is the geometric mean of C1 = 3.75 pF and C2 = 2.75 pF, the equal-bias value for the section.",
-                       ".param cint=3.211p step=5m", ".param ratio=16",
+        "ihp-sg13g2": ["* C is the geometric mean of C1 = 4.25 pF and C2 = 1.25 pF, the equal-bias value for the section.",
+                       ".param cint=2.305p step=5m", ".param ratio=16",
                        "* Keep reltol at its default. With the kit's PSP models, a tighter reltol or vntol makes the "
                        "operating point",
                        "* fail its stepping below about 1 nA, and ngspice then takes a transient operating point "
@@ -42,13 +44,15 @@ CHANGED = {
         "sky130A": ["* Integrating capacitor of 5 pF at its high corner, rounded up", ".param cint=5.6p step=5m",
                     ".options abstol=1e-16 reltol=1e-6 vntol=1e-9 gmin=1e-15",
                     "vcinn cinn 0 1.2", "vcout cout 0 1.2", "vin inp 0 1.2", "  dc vin 1.1 1.3 0.1"],
-        "ihp-sg13g2": ["* Integrating capacitor C1 of 3.75 pF at its high corner of 4.125 pF, rounded up",
-                       ".param cint=4.2p step=5m",
+        "ihp-sg13g2": ["* Integrating capacitor C1 of 4.25 pF at its high corner of 4.675 pF, rounded up",
+                       ".param cint=4.7p step=5m",
                        "* Keep reltol at its default. With the kit's PSP models, a tighter reltol or vntol makes the "
                        "operating point",
                        "* fail its stepping below about 1 nA, and ngspice then takes a transient operating point "
                        "that is not a solution.",
-                       ".options abstol=1e-15 gmin=1e-15",
+                       "* Raise the iteration limits for the same reason, because the series stacks' inner nodes "
+                       "need more Newton steps.",
+                       ".options abstol=1e-15 gmin=1e-15 itl1=1000 itl2=1000",
                        "vcinn cinn 0 0.6", "vcout cout 0 0.6", "vin inp 0 0.6", "  dc vin 0.5 0.7 0.1"],
     },
     "coupling_ac.sp": {
@@ -60,17 +64,17 @@ CHANGED = {
                     "xc1 v1 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=5 m=5",
                     "xc2 vout 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=3 m=3",
                     ".nodeset v(v1)=1.2 v(vout)=1.2"],
-        "ihp-sg13g2": ["wlr_ota coupling_ac: two-OTA section, C1 3.75 pF and C2 2.75 pF, equal bias trimmed to f0 of 1 kHz",
+        "ihp-sg13g2": ["wlr_ota coupling_ac: two-OTA section, C1 4.25 pF and C2 1.25 pF, equal bias trimmed to f0 of 1 kHz",
                        "* Keep reltol at its default. With the kit's PSP models, a tighter reltol makes the "
                        "operating point",
                        "* fail its stepping below about 1 nA, and ngspice then takes a transient operating point "
                        "that is not a solution.",
                        ".options gmin=1e-15 abstol=1e-15", "vin vin 0 dc 0.6 ac 1",
                        "i1 ib1 0 2n", "i2 ib2 0 2n",
-                       "* Capacitors as units of 0.25 pF, 15 for C1 and 11 for C2",
+                       "* Capacitors as units of 0.25 pF, 17 for C1 and 5 for C2",
                        "* A square of 12.86 um gives 0.2501 pF at 1.5 fF/um2 and 40 aF/um of edge.",
-                       "xc1 v1 0 cap_cmim w=12.86u l=12.86u m=15",
-                       "xc2 vout 0 cap_cmim w=12.86u l=12.86u m=11",
+                       "xc1 v1 0 cap_cmim w=12.86u l=12.86u m=17",
+                       "xc2 vout 0 cap_cmim w=12.86u l=12.86u m=5",
                        ".nodeset v(v1)=0.6 v(vout)=0.6"],
     },
 }
@@ -174,16 +178,30 @@ def test_op_recovers_set_margins(tmp_path):
     assert values["headroom_vin_v"] == pytest.approx(0.7)
 
 
+def loaded_ideal_fixture(folder, load_f):
+    """The ideal transconductor with each input loaded by LOAD_F, as the pair's wells load the section's nodes."""
+    text = (CASES / "coupling_ideal_ota.spice").read_text()
+    text, count = re.subn(r"c_inp=0 c_inn=0", f"c_inp={load_f:g} c_inn={load_f:g}", text)
+    assert count == 1, "the ideal fixture has no single line of input loads"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "coupling_ideal_loaded.spice"
+    path.write_text(text)
+    return path
+
+
 def test_coupling_of_ideal_ota_matches_hand_values(tmp_path):
-    # With gm = 10 S per ampere of reference and no lag, the loop on the kit's cap_cmim units
-    # trims to gm = 2 pi f0 sqrt(C1 C2) and peaks at the ideal peak of Q = sqrt(C2 / C1).
-    c1, c2 = 15 * CMIM_UNIT_F, 11 * CMIM_UNIT_F
+    # With gm = 10 S per ampere of reference and no lag, the loop on the kit's cap_cmim units trims to
+    # gm = 2 pi f0 sqrt(C1 C2) and peaks at the ideal peak of Q = sqrt(C2 / C1). Each input carries
+    # 1 pF, so V1 holds C1 and one load and VOUT holds C2 and two, which gives Q above 1 / sqrt(2)
+    # with the deck's C2 / C1 of 5 / 17.
+    load_f = 1e-12
+    c1, c2 = 17 * CMIM_UNIT_F + load_f, 5 * CMIM_UNIT_F + 2 * load_f
     q = math.sqrt(c2 / c1)
     reference_na = 2 * math.pi * 1000 * math.sqrt(c1 * c2) / 10 * 1e9
     names = ["trim_steps", "f0_hz", "iref_na", "peak_db", "peak_hz", "q"]
-    values = figures(run_ihp(BENCHES / "ota_sg13g2" / "coupling_ac.sp", CASES / "coupling_ideal_ota.spice",
-                             tmp_path / "run"), names)
-    print(f"hand C1 {c1 * 1e12:.4f} pF, C2 {c2 * 1e12:.4f} pF, reference {reference_na:.4f} nA, "
+    fixture = loaded_ideal_fixture(tmp_path / "fixture", load_f)
+    values = figures(run_ihp(BENCHES / "ota_sg13g2" / "coupling_ac.sp", fixture, tmp_path / "run"), names)
+    print(f"hand C1 {c1 * 1e12:.4f} pF, C2 {c2 * 1e12:.4f} pF with loads, Q {q:.4f}, reference {reference_na:.4f} nA, "
           f"peak {hand_peak_db(q):.4f} dB")
     assert values["f0_hz"] == pytest.approx(1000, rel=0.005)
     assert values["iref_na"] == pytest.approx(reference_na, rel=0.01)
@@ -201,3 +219,50 @@ def test_op_of_garbled_netlist_fails(tmp_path):
     result = run_ihp(BENCHES / "ota_sg13g2" / "op.sp", CASES / "netlist_garbled.spice", tmp_path, post=POST)
     assert result.returncode != 0
     assert "fwd_bias_max_v" not in result.stdout
+
+
+# Offset bench
+
+def offset_fixture(folder, **values):
+    """The planted-offset fixture with some of its .param values changed."""
+    text = (CASES / "ota_offset_planted_sg13g2.spice").read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+        assert count == 1, f"the planted-offset fixture sets no {name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "ota_offset_fixture.spice"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("planted_mv", [7.0, -3.0])
+def test_offset_recovers_planted_offset(tmp_path, planted_mv):
+    # gm = 2 S per ampere of reference, so the trim to 2 pi 1 kHz sqrt(C1 C2) sets the reference to half of it
+    fixture = offset_fixture(tmp_path / "fixture", planted_v=f"{planted_mv}m")
+    values = figures(run_ihp(OFFSET_DECK, fixture, tmp_path / "run"), OFFSET_FIGURES)
+    gm_ns = 2 * math.pi * 1000 * math.sqrt(C1 * C2) * 1e9
+    print(f"hand gm {gm_ns:.4f} nS, reference {gm_ns / 2:.4f} nA, offset {planted_mv:+.1f} mV")
+    assert values["gm_ns"] == pytest.approx(gm_ns, rel=0.005)
+    assert values["iref_na"] == pytest.approx(gm_ns / 2, rel=0.005)
+    assert values["vos_mv"] == pytest.approx(planted_mv, abs=0.01)
+
+
+def test_offset_of_unreachable_trim_fails_the_row(tmp_path):
+    # A gm of 1 nS at any reference cannot reach the target of 17.1 nS.
+    fixture = offset_fixture(tmp_path / "fixture", gm_per_ampere="1e-9", gm_exponent=0)
+    values = figures(run_ihp(OFFSET_DECK, fixture, tmp_path / "run"), OFFSET_FIGURES)
+    assert values["gm_ns"] == pytest.approx(1.0, rel=1e-3)
+    assert values["vos_mv"] == 999
+
+
+def test_offset_of_swapped_inputs_fails(tmp_path):
+    fixture = offset_fixture(tmp_path / "fixture", gm_per_ampere=-2)
+    result = run_ihp(OFFSET_DECK, fixture, tmp_path)
+    assert "gm of wlr_ota is not positive" in result.stdout
+    assert not re.search(rf"^vos_mv = {FIGURE}\s*$", result.stdout, flags=re.MULTILINE)
+
+
+def test_offset_of_garbled_netlist_fails(tmp_path):
+    result = run_ihp(OFFSET_DECK, CASES / "netlist_garbled.spice", tmp_path)
+    assert result.returncode != 0
+    assert "vos_mv" not in result.stdout

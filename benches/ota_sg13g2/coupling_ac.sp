@@ -1,4 +1,4 @@
-wlr_ota coupling_ac: two-OTA section, C1 3.75 pF and C2 2.75 pF, equal bias trimmed to f0 of 1 kHz
+wlr_ota coupling_ac: two-OTA section, C1 4.25 pF and C2 1.25 pF, equal bias trimmed to f0 of 1 kHz
 
 * Resolve sub-nanoampere bias currents
 * Keep reltol at its default. With the kit's PSP models, a tighter reltol makes the operating point
@@ -14,10 +14,10 @@ x2 vdd 0 v1 vout vout ib2 wlr_ota
 i1 ib1 0 2n
 i2 ib2 0 2n
 
-* Capacitors as units of 0.25 pF, 15 for C1 and 11 for C2
+* Capacitors as units of 0.25 pF, 17 for C1 and 5 for C2
 * A square of 12.86 um gives 0.2501 pF at 1.5 fF/um2 and 40 aF/um of edge.
-xc1 v1 0 cap_cmim w=12.86u l=12.86u m=15
-xc2 vout 0 cap_cmim w=12.86u l=12.86u m=11
+xc1 v1 0 cap_cmim w=12.86u l=12.86u m=17
+xc2 vout 0 cap_cmim w=12.86u l=12.86u m=5
 
 .nodeset v(v1)=0.6 v(vout)=0.6
 

@@ -1,14 +1,15 @@
 wlr_ota op_margin: source-well forward bias and tail headroom
 
-* Integrating capacitor C1 of 3.75 pF at its high corner of 4.125 pF, rounded up
-.param cint=4.2p step=5m
+* Integrating capacitor C1 of 4.25 pF at its high corner of 4.675 pF, rounded up
+.param cint=4.7p step=5m
 .csparam cint={cint}
 .csparam step={step}
 
 * Resolve sub-nanoampere differences in the output current
 * Keep reltol at its default. With the kit's PSP models, a tighter reltol or vntol makes the operating point
 * fail its stepping below about 1 nA, and ngspice then takes a transient operating point that is not a solution.
-.options abstol=1e-15 gmin=1e-15
+* Raise the iteration limits for the same reason, because the series stacks' inner nodes need more Newton steps.
+.options abstol=1e-15 gmin=1e-15 itl1=1000 itl2=1000
 
 vsup vdd 0 {vdd}
 

@@ -1,8 +1,8 @@
 wlr_ota transfer: gm and Ib/gm at three tails
 
 * Bias for gm = 2 pi f0 C at f0 = 100 Hz, 1 kHz and 10 kHz
-* C is the geometric mean of C1 = 3.75 pF and C2 = 2.75 pF, the equal-bias value for the section.
-.param cint=3.211p step=5m
+* C is the geometric mean of C1 = 4.25 pF and C2 = 1.25 pF, the equal-bias value for the section.
+.param cint=2.305p step=5m
 .csparam cint={cint}
 .csparam step={step}
 

@@ -193,3 +193,10 @@ reference at 0.047 nA the section still sits at f0 = 105.1 Hz with a peak of -2.
 leakage. That is the leakage rule of the architecture, which these single devices do not meet. Everywhere
 else the peak stays between 0.89 dB and 1.56 dB. From 100 Hz to 10 kHz it rises by 0.06 dB at tt and falls
 by 0.24 dB at ss, and at ff it rises by 0.67 dB from 1 kHz to 10 kHz.
+
+The rows above belong to the first ihp-sg13g2 sizing, whose NMOS on the diode nodes were single devices. The
+OTA now draws those devices as series stacks (doc/wlr_ota.rst, section On ihp-sg13g2), and its capacitors are
+C1 = 4.25 pF and C2 = 1.25 pF. This study's rows were not run again on the stacked OTA. The capacitors were
+chosen with the ``coupling_ac`` bench on the extracted stacked OTA, ``signoff sim signoff/sos_sg13g2.toml
+coupling_ac`` with C2 as 7, 6 and 5 units: the peak at the three locked corners ran from 1.46 dB to 2.28 dB
+with 7 units, 1.09 dB to 1.89 dB with 6 and 0.71 dB to 1.48 dB with 5.

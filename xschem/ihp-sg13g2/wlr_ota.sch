@@ -29,38 +29,38 @@ N 770 -70 770 -50 {lab=D2}
 N 770 -130 770 -150 {lab=VS}
 N 730 -100 700 -100 {lab=D2}
 N 770 -100 800 -100 {lab=INN}
-N 520 70 520 50 {lab=D1}
-N 520 130 520 150 {lab=VSS}
+N 520 40 520 30 {lab=D1}
+N 520 160 520 170 {lab=VSS}
 N 480 100 450 100 {lab=D1}
-N 520 100 550 100 {lab=VSS}
-N 770 70 770 50 {lab=D2}
-N 770 130 770 150 {lab=VSS}
+N 560 100 580 100 {lab=VSS}
+N 770 40 770 30 {lab=D2}
+N 770 160 770 170 {lab=VSS}
 N 730 100 700 100 {lab=D2}
-N 770 100 800 100 {lab=VSS}
-N 270 -30 270 -50 {lab=VS}
-N 270 30 270 50 {lab=BM}
+N 810 100 830 100 {lab=VSS}
+N 270 -60 270 -70 {lab=VS}
+N 270 60 270 70 {lab=BM}
 N 230 0 200 0 {lab=D1}
-N 270 0 300 0 {lab=VSS}
-N 270 120 270 100 {lab=BM}
-N 270 180 270 200 {lab=VSS}
+N 310 0 330 0 {lab=VSS}
+N 270 90 270 80 {lab=BM}
+N 270 210 270 220 {lab=VSS}
 N 230 150 200 150 {lab=D2}
-N 270 150 300 150 {lab=VSS}
-N 1020 220 1020 200 {lab=NO1}
-N 1020 280 1020 300 {lab=VSS}
+N 310 150 330 150 {lab=VSS}
+N 1020 190 1020 180 {lab=NO1}
+N 1020 310 1020 320 {lab=VSS}
 N 980 250 950 250 {lab=D1}
-N 1020 250 1050 250 {lab=VSS}
-N 1020 70 1020 50 {lab=OUT}
-N 1020 130 1020 150 {lab=NO1}
+N 1060 250 1080 250 {lab=VSS}
+N 1020 40 1020 30 {lab=OUT}
+N 1020 160 1020 170 {lab=NO1}
 N 980 100 950 100 {lab=VCN}
-N 1020 100 1050 100 {lab=VSS}
-N 1270 220 1270 200 {lab=NO2}
-N 1270 280 1270 300 {lab=VSS}
+N 1060 100 1080 100 {lab=VSS}
+N 1270 190 1270 180 {lab=NO2}
+N 1270 310 1270 320 {lab=VSS}
 N 1230 250 1200 250 {lab=D2}
-N 1270 250 1300 250 {lab=VSS}
-N 1270 70 1270 50 {lab=PG}
-N 1270 130 1270 150 {lab=NO2}
+N 1310 250 1330 250 {lab=VSS}
+N 1270 40 1270 30 {lab=PG}
+N 1270 160 1270 170 {lab=NO2}
 N 1230 100 1200 100 {lab=VCN}
-N 1270 100 1300 100 {lab=VSS}
+N 1310 100 1330 100 {lab=VSS}
 N 1270 -370 1270 -350 {lab=PM1}
 N 1270 -430 1270 -450 {lab=VDD}
 N 1230 -400 1200 -400 {lab=PG}
@@ -85,31 +85,31 @@ N 1520 -280 1520 -300 {lab=NR}
 N 1520 -220 1520 -200 {lab=VCN}
 N 1480 -250 1450 -250 {lab=IB}
 N 1520 -250 1550 -250 {lab=VDD}
-N 1520 70 1520 50 {lab=VCN}
-N 1520 130 1520 150 {lab=VSS}
+N 1520 40 1520 30 {lab=VCN}
+N 1520 160 1520 170 {lab=VSS}
 N 1480 100 1450 100 {lab=VCN}
-N 1520 100 1550 100 {lab=VSS}
+N 1560 100 1580 100 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=XPB1 w=4u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=XPB2 w=1u l=150n ng=1 m=1 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -400 0 0 {name=XPT1 w=4u l=10u ng=1 m=16 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -250 0 0 {name=XPT2 w=1u l=150n ng=1 m=16 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=XMA w=10u l=2u ng=2 m=16 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -100 0 0 {name=XMB w=10u l=2u ng=2 m=16 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=XND1 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 100 0 0 {name=XND2 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=XBU1 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 150 0 0 {name=XBU2 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=XNO1 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=XNC1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=XNO2 w=500n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 100 0 0 {name=XNC2 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -400 0 0 {name=XPM1 w=2u l=10u ng=1 m=10 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -250 0 0 {name=XPC1 w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=XPM2 w=2u l=10u ng=1 m=10 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=XPC2 w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=XMA w=10u l=1u ng=2 m=16 model=sg13_lv_pmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -100 0 0 {name=XMB w=10u l=1u ng=2 m=16 model=sg13_lv_pmos spiceprefix=""}
+C {lv_nmos_stack16.sym} 520 100 0 0 {name=XND1 w=3.2u l=10u m=1}
+C {lv_nmos_stack16.sym} 770 100 0 0 {name=XND2 w=3.2u l=10u m=1}
+C {lv_nmos_stack16.sym} 270 0 0 0 {name=XBU1 w=550n l=10u m=1}
+C {lv_nmos_stack8.sym} 270 150 0 0 {name=XBU2 w=1.6u l=10u m=1}
+C {lv_nmos_stack24.sym} 1020 250 0 0 {name=XNO1 w=4.8u l=10u m=1}
+C {lv_nmos_stack4.sym} 1020 100 0 0 {name=XNC1 w=1u l=10u m=1}
+C {lv_nmos_stack24.sym} 1270 250 0 0 {name=XNO2 w=4.8u l=10u m=1}
+C {lv_nmos_stack4.sym} 1270 100 0 0 {name=XNC2 w=1u l=10u m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -400 0 0 {name=XPM1 w=6u l=10u ng=1 m=10 model=sg13_lv_pmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -250 0 0 {name=XPC1 w=60u l=10u ng=6 m=1 model=sg13_lv_pmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=XPM2 w=6u l=10u ng=1 m=10 model=sg13_lv_pmos spiceprefix=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=XPC2 w=60u l=10u ng=6 m=1 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=XPR1 w=4u l=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=XPR2 w=1u l=150n ng=1 m=4 model=sg13_lv_pmos spiceprefix=""}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=XNB w=150n l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=""}
+C {lv_nmos_stack16.sym} 1520 100 0 0 {name=XNB w=150n l=10u m=1}
 C {lab_pin.sym} 20 -350 0 1 {name=l1 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 -450 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -50 -400 0 0 {name=l3 sig_type=std_logic lab=IB}
@@ -134,38 +134,38 @@ C {lab_pin.sym} 770 -50 0 1 {name=l21 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 770 -150 0 1 {name=l22 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 700 -100 0 0 {name=l23 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 800 -100 0 1 {name=l24 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 520 50 0 1 {name=l25 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 520 150 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 30 0 1 {name=l25 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 520 170 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 450 100 0 0 {name=l27 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 550 100 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 770 50 0 1 {name=l29 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 770 150 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 100 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 30 0 1 {name=l29 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 770 170 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 100 0 0 {name=l31 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 800 100 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 270 -50 0 1 {name=l33 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 270 50 0 1 {name=l34 sig_type=std_logic lab=BM}
+C {lab_pin.sym} 830 100 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 270 -70 0 1 {name=l33 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 270 70 0 1 {name=l34 sig_type=std_logic lab=BM}
 C {lab_pin.sym} 200 0 0 0 {name=l35 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 300 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 270 100 0 1 {name=l37 sig_type=std_logic lab=BM}
-C {lab_pin.sym} 270 200 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 330 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 270 80 0 1 {name=l37 sig_type=std_logic lab=BM}
+C {lab_pin.sym} 270 220 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 150 0 0 {name=l39 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 300 150 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 200 0 1 {name=l41 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 1020 300 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 330 150 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 180 0 1 {name=l41 sig_type=std_logic lab=NO1}
+C {lab_pin.sym} 1020 320 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 250 0 0 {name=l43 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1050 250 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 50 0 1 {name=l45 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1020 150 0 1 {name=l46 sig_type=std_logic lab=NO1}
+C {lab_pin.sym} 1080 250 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 30 0 1 {name=l45 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1020 170 0 1 {name=l46 sig_type=std_logic lab=NO1}
 C {lab_pin.sym} 950 100 0 0 {name=l47 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1050 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1270 200 0 1 {name=l49 sig_type=std_logic lab=NO2}
-C {lab_pin.sym} 1270 300 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1080 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1270 180 0 1 {name=l49 sig_type=std_logic lab=NO2}
+C {lab_pin.sym} 1270 320 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 250 0 0 {name=l51 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1300 250 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1270 50 0 1 {name=l53 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1270 150 0 1 {name=l54 sig_type=std_logic lab=NO2}
+C {lab_pin.sym} 1330 250 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1270 30 0 1 {name=l53 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1270 170 0 1 {name=l54 sig_type=std_logic lab=NO2}
 C {lab_pin.sym} 1200 100 0 0 {name=l55 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1300 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1330 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1270 -350 0 1 {name=l57 sig_type=std_logic lab=PM1}
 C {lab_pin.sym} 1270 -450 0 1 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 -400 0 0 {name=l59 sig_type=std_logic lab=PG}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1520 -300 0 1 {name=l105 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 1520 -200 0 1 {name=l106 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1450 -250 0 0 {name=l107 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1550 -250 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 50 0 1 {name=l109 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1520 150 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 30 0 1 {name=l109 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1520 170 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1450 100 0 0 {name=l111 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1550 100 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 100 0 1 {name=l112 sig_type=std_logic lab=VSS}
