@@ -64,9 +64,13 @@ Findings
    * - DR4
      - blocker
      - sg13_lv_nmos passes 12.3 nA at Vgs = 0 at ff and 70 C, more than the 100 Hz branch current.
-     - The one-fifth leakage rule and a higher core current on ihp-sg13g2.
-     - The tune bench at ff_hot_high on the IHP schematic and a leakage table, step 4.
-     - Open (step 4)
+     - The one-fifth leakage rule. Every NMOS whose gate sits on a diode node is a series stack of devices
+       of L 10 um, whose small W/L needs more gate voltage for its branch current than a single device.
+     - The project row ``leakage_ratio`` in ``signoff/sos_sg13g2.toml``, simulated by the ``leakage`` bench
+       on the extracted OTA at every locked corner from f0 = 100 Hz to 10 kHz. The worst ratio is 0.177 at ff_hot_high and 0.0046 at ss_cold_low (``signoff run signoff/sos_sg13g2.toml``). The leakage
+       table per device size is in doc/studies/ihp_devices.rst. The section's tune bench on ihp-sg13g2 is
+       not built yet, and its rows stand in ``signoff/pending``.
+     - Met for the OTA, open for the section
    * - DR5
      - major
      - vdd_referenced_tail leaves PSRR at 1 kHz near the honest figure at tt, and a trim that cannot reach

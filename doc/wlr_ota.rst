@@ -187,127 +187,94 @@ On ihp-sg13g2
 
 The OTA on ihp-sg13g2 has the topology, the instance names, the nets and the ports of the sky130A OTA, drawn
 with ``sg13_lv_pmos`` and ``sg13_lv_nmos`` at a supply of 1.2 V and an input level of 0.6 V. The schematic is
-``xschem/ihp-sg13g2/wlr_ota.sch`` with its symbol beside it. You write its netlist with ::
+``xschem/ihp-sg13g2/wlr_ota.sch`` with its symbol beside it, and the kit file's ``schematic_dir`` points the
+netlist export there. You build the netlist and the layout with ::
 
-    python -m echolattice.netlist wlr_ota --kit ihp-sg13g2 --out build/ihp-sg13g2/wlr_ota
+    make ota KIT=ihp-sg13g2
 
-which takes the schematic folder from ``schematic_dir`` in ``echolattice/kits/ihp-sg13g2.toml``. There is no
-layout yet, so ``signoff/sos_sg13g2.toml`` holds the OTA's rows on this schematic.
+which writes ``build/ihp-sg13g2/wlr_ota/wlr_ota.spice`` and ``wlr_ota.gds``. ``signoff/sos_sg13g2.toml`` holds
+the OTA's rows on its extracted netlist.
 
 Sizes
 -----
 
-========  ========  ========  ========  ====  ====  ===================================
-Instance  Type      W (um)    L (um)    ng    m     Role
-========  ========  ========  ========  ====  ====  ===================================
-XPB1      pmos      4         10        1     1     reference diode, lower
-XPB2      pmos      1         0.15      1     1     reference diode, upper
-XPR1      pmos      4         10        1     4     reference copies for the cascode bias
-XPR2      pmos      1         0.15      1     4     reference copies, upper
-XNB       nmos      0.15      10        1     1     cascode bias diode, VCN
-XPT1      pmos      4         10        1     16    tail source
-XPT2      pmos      1         0.15      1     16    tail cascode
-XMA, XMB  pmos      10        2         2     15    input pair, split wells, 300 um2 per side
-XND1/2    nmos      0.5       10        1     1     degeneration diodes
-XBU1/2    nmos      0.5       10        1     1     bump transistors
-XNO1/2    nmos      0.5       10        1     1     output mirrors, M = 1
-XNC1/2    nmos      4         1         1     1     output cascodes, gate on VCN
-XPM1/2    pmos      2         10        1     10    PMOS output mirror
-XPC1/2    pmos      1         2         1     1     PMOS output cascodes
-========  ========  ========  ========  ====  ====  ===================================
+sg13_lv_nmos conducts at Vgs = 0, and its model ends at L = 10 um. Every NMOS whose gate sits on a diode node
+(D1, D2 or VCN) is therefore a series stack of K devices of L 10 um with one gate, drawn in the schematic as an
+instance of the project's ``lv_nmos_stackK`` subcircuit (doc/primitives.rst, section Series stacks). A long
+stack has a small W/L, so it needs more gate voltage for its branch current, and its current at Vgs = 0 falls
+below a fifth of that current. It also has the gate area that the offset needs.
 
-W is the total over the ng fingers of one unit, and m is the number of units. The tail is 16 times the
-reference, so the reference branches take a small share of the supply current. The upper devices of the
-reference, tail and VCN self-cascodes are 1 um wide per unit, because at ff_hot_high the gate-to-drain
-tunnelling of wider devices, with 1.1 V from IB to VS across the thin oxide, draws more current from the IB
-pin than the bias at f0 = 100 Hz.
+========  ========  ========  ========  ====  ====  ==  ===================================
+Instance  Type      W (um)    L (um)    ng    m     K   Role
+========  ========  ========  ========  ====  ====  ==  ===================================
+XPB1      pmos      4         10        1     1     1   reference diode, lower
+XPB2      pmos      1         0.15      1     1     1   reference diode, upper
+XPR1      pmos      4         10        1     4     1   reference copies for the cascode bias
+XPR2      pmos      1         0.15      1     4     1   reference copies, upper
+XNB       nmos      0.15      10        1     1     16  cascode bias diode, VCN
+XPT1      pmos      4         10        1     16    1   tail source
+XPT2      pmos      1         0.15      1     16    1   tail cascode
+XMA, XMB  pmos      10        1         2     16    1   input pair, split wells, 160 um2 per side
+XND1/2    nmos      3.2       10        1     1     16  degeneration diodes, 512 um2
+XBU1      nmos      0.55      10        1     1     16  bump transistor, upper
+XBU2      nmos      1.6       10        1     1     8   bump transistor, lower
+XNO1/2    nmos      4.8       10        1     1     24  output mirrors, 1152 um2, the W/L of XND, M = 1
+XNC1/2    nmos      1         10        1     1     4   output cascodes, gate on VCN
+XPM1/2    pmos      6         10        1     10    1   PMOS output mirror
+XPC1/2    pmos      60        10        6     1     1   PMOS output cascodes
+========  ========  ========  ========  ====  ====  ==  ===================================
 
-Every NMOS with its gate on a diode node (XND, XBU, XNO and XNB) is a single narrow device at the model's
-longest length of 10 um, because sg13_lv_nmos conducts at Vgs = 0. These devices still carry more than a
-fifth of their branch current at Vgs = 0 at ff_hot_high (see Limits below). The PMOS self-cascodes of the
-output mirror do not work as on sky130A: a short upper device gives the lower one only tens of millivolts and
-lets the output current follow OUT. XPC1 and XPC2 are therefore narrow and long, which also keeps the drain
-on OUT and PG small for supply rejection, and the lower devices XPM1 and XPM2 run with little drain voltage.
-Four reference copies into the narrow diode XNB raise VCN enough to hold NO1 and NO2 near 0.1 V under the
-cascodes XNC1 and XNC2.
+W is the total over the ng fingers of one unit, m is the number of units and K the number of devices in series.
+The tail is 16 times the reference. The upper devices of the reference, tail and VCN self-cascodes are 1 um
+wide per unit, because at ff_hot_high the gate-to-drain tunnelling of wider devices, with 1.1 V from IB to VS
+across the thin oxide, draws more current from the IB pin than the bias at f0 = 100 Hz.
 
-The section's capacitors on this kit are C1 = 3.75 pF and C2 = 2.75 pF, drawn as 15 and 11 square
-``cap_cmim`` units of 12.86 um (0.25 pF each). The well-coupling study chose them (doc/studies/well_coupling.rst,
-section On ihp-sg13g2).
+The section's capacitors on this kit are C1 = 4.25 pF and C2 = 1.25 pF, 17 and 5 square ``cap_cmim`` units of
+12.86 um (0.25 pF each). The benches trim the bias on their geometric mean, 2.305 pF. C2 was 1.75 pF on the
+schematic, where the two-OTA loop peaked at 0.80 dB to 1.71 dB. After extraction the same loop peaked at
+1.46 dB to 2.28 dB, over the 2.25 dB bound at tt, and C2 of 1.25 pF brings it to the figures below.
 
-Transconductance
-----------------
+Layout
+------
 
-``benches/ota_sg13g2/transfer.sp`` is the sky130A transfer bench at the 0.6 V input level. It trims the
-reference until gm equals 2 pi f0 x 3.211 pF, the geometric mean of C1 and C2, and reads the tail as 16 times
-the reference. All figures in this section come from ::
+The layout code is the sky130A OTA's, with the kit file's layers, contacts and rules. Each stack is one unit in
+its row, with single-device dummies at the row's ends. The stacks make the OTA wider than on sky130A.
 
-    signoff sim signoff/sos_sg13g2.toml ota_transfer op_margin coupling_ac --schematic \
-        --corner tt,ss_cold_low,ff_hot_high -j 3 --out build/char/wlr_ota_sg13g2
+=====================  ===================  ==============================================
+Figure                 Value                Run
+=====================  ===================  ==============================================
+Size                   292.2 um x 202.3 um  ``make ota KIT=ihp-sg13g2``
+Area                   59107 um2            ``signoff run signoff/sos_sg13g2.toml``
+DRC, LVS, extraction   clean, 140 devices   ``signoff run signoff/sos_sg13g2.toml``
+Guard rings            2 closed rings       ``python3 -m echolattice.check.enclosure --kit ihp-sg13g2 --all-guarded``
+=====================  ===================  ==============================================
 
-on the schematic of commit 3165ef6.
+Figures after extraction
+------------------------
 
-==============  ===========  =====================  =====================  =====================
-Corner          f0           gm (nS)                Tail (nA)              Ib / gm (V)
-==============  ===========  =====================  =====================  =====================
-tt              100 Hz       2.007                  1.840                  0.917
-tt              1 kHz        20.18                  19.84                  0.983
-tt              10 kHz       199.6                  271.0                  1.358
-ss_cold_low     100 Hz       2.010                  1.590                  0.791
-ss_cold_low     1 kHz        20.18                  17.07                  0.846
-ss_cold_low     10 kHz       198.8                  246.6                  1.240
-ff_hot_high     100 Hz       2.565                  0.915                  0.357
-ff_hot_high     1 kHz        19.80                  23.30                  1.177
-ff_hot_high     10 kHz       199.9                  327.2                  1.637
-==============  ===========  =====================  =====================  =====================
+Every figure in this part comes from ``signoff run signoff/sos_sg13g2.toml`` on the working tree of the commit
+that brought these sizes, which simulates the extracted OTA at the three locked corners. The rows and their
+bounds are in ``signoff/sos_sg13g2.toml``.
 
-At ff_hot_high and 100 Hz the trim does not reach its target of 2.018 nS. The NMOS devices conduct at Vgs = 0,
-so the OTA keeps a gm of about 2.6 nS however far the reference falls, and the tail and Ib / gm of that row
-describe this floor rather than a bias point.
+=====================  ============  ============  ============  ============
+Row                    tt            ss_cold_low   ff_hot_high   Bound
+=====================  ============  ============  ============  ============
+Loop peak (dB)         1.482         1.208         0.709         0.25 to 2.25
+Leakage ratio, max     see below     0.0046        0.177         at most 0.2
+=====================  ============  ============  ============  ============
 
-Operating-point margins
------------------------
+The loop peaks come from ``signoff sim`` of coupling_ac on the extracted OTA with C2 of 5 units, the run that
+chose C2. The leakage ratio is the largest current at Vgs = 0 over the device's own branch current of the nine
+NMOS on diode nodes, from f0 = 100 Hz to 10 kHz, always worst at 100 Hz. The ``ota_offset`` row's 40 samples
+at tt read a mean of 0.20 mV and a sigma of 3.13 mV, so the 3 sigma bounds are -9.20 mV and 9.60 mV against
+10 mV. The op_margin rows (source_well_bias and tail_headroom) pass in the same run; their per-corner figures
+are in that run's ``build/signoff/sos_sg13g2/spec/table.md`` and are not copied here.
 
-``benches/ota_sg13g2/op.sp`` runs the follower with its input at 0.5 V, 0.6 V and 0.7 V, the peaks of a
-100 mV tone, and trims the bias from f0 = 100 Hz to 10 kHz on 4.2 pF, which is C1 at its high corner rounded
-up. The bounds are the rows ``source_well_bias`` and ``tail_headroom`` of ``signoff/sos_sg13g2.toml``.
+Mismatch per area
+-----------------
 
-==============  =======================  =============  ==================  =============
-Corner          Forward bias, max (V)    Bound          Headroom, min (V)   Bound
-==============  =======================  =============  ==================  =============
-tt              0.039                    at most 0.25   0.629               at least 0.2
-ss_cold_low     0.137                    at most 0.25   0.412               at least 0.2
-ff_hot_high     -0.073                   at most 0.25   0.862               at least 0.2
-==============  =======================  =============  ==================  =============
-
-Every worst point is at f0 = 10 kHz, the forward bias at an input of 0.5 V and the headroom at 0.7 V.
-
-Peak gain in the section's loop
--------------------------------
-
-``benches/ota_sg13g2/coupling_ac.sp`` puts two OTAs in the section's loop with C1 and C2 drawn as the kit's
-``cap_cmim`` units, trims the equal bias to f0 = 1 kHz and reports the peak, which the row ``coupling_peak``
-holds between 0.25 dB and 2.25 dB. The supply current is that of the well-coupling study's rows
-``chosen_tt_mim``, ``chosen_ss_mim`` and ``chosen_ff_mim`` at the same corners (``python3
-benches/studies/coupling/run.py --kit ihp-sg13g2``), two OTAs with their reference branches.
-
-==============  ==========  =========  ===========  ====================
-Corner          Peak (dB)   f0 (Hz)    IB (nA)      Supply current (nA)
-==============  ==========  =========  ===========  ====================
-tt              1.488       1000.7     1.722        120.4
-ss_cold_low     1.456       1001.7     1.623        115.6
-ff_hot_high     0.890       1000.6     1.887        134.7
-==============  ==========  =========  ===========  ====================
-
-Limits of these figures
------------------------
-
-The NMOS on the diode nodes break the leakage rule of the architecture (every NMOS whose gate sits on a diode
-node carries less than a fifth of its smallest branch current at Vgs = 0 at ff_hot_high from f0 = 100 Hz
-to 10 kHz). No single device of 10 um or less meets it within the supply budget, so the section cannot be
-trimmed down to 100 Hz at ff_hot_high: the study command ``python3 benches/studies/coupling/run.py --kit
-ihp-sg13g2 --f0 100 --rows chosen_ff_mim`` stops after eight steps at f0 = 105.1 Hz with the reference at
-0.047 nA and a peak of -2.21 dB. The same narrow devices have about 5 um2 of gate each, far below the 420 um2
-that the offset budget starts from, so the offset row cannot hold with these sizes. Series stacks of 10 um
-devices would meet both and are not drawn yet. The figures are on the schematic, with no wiring or n-well
-capacitance.
+The kit's mismatch models give the sigma of the gate-voltage difference of an equal pair as 3.1 mV / sqrt(A)
+for sg13_lv_pmos and 5.5 mV / sqrt(A) for sg13_lv_nmos, with A the gate area of one device in um2, and the
+sigma of a weak-inversion current ratio as about 10 % / sqrt(A) and 17 % / sqrt(A). The study and its tables
+are in doc/studies/ihp_devices.rst (``python3 benches/studies/ihp_devices/run.py``). The ``ota_offset`` row
+holds the OTA's own offset as a follower over 40 mismatch samples at tt.
