@@ -199,10 +199,10 @@ def test_node_missing_from_the_run_fails(netlist, tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("op_missing_node.log", "back_x2_pg 0 times"),
-    ("op_garbled.log", "back_v1 = 1.198160284522e\\+, which is not a number"),
-    ("op_nan.log", "back_x1_d1 = nan, which is not a number"),
-    ("op_repeated.log", "back_vos 2 times"),
+    ("op_missing_node.txt", "back_x2_pg 0 times"),
+    ("op_garbled.txt", "back_v1 = 1.198160284522e\\+, which is not a number"),
+    ("op_nan.txt", "back_x1_d1 = nan, which is not a number"),
+    ("op_repeated.txt", "back_vos 2 times"),
 ])
 def test_bad_log_fails(case, message):
     print(f"parsing {case}")
@@ -211,7 +211,7 @@ def test_bad_log_fails(case, message):
 
 
 def test_good_log_parses():
-    points = operating_points((CASES / "op_good.log").read_text(), ["first", "back"])
+    points = operating_points((CASES / "op_good.txt").read_text(), ["first", "back"])
     print(f"parsed {points}")
     assert points["first"]["vos"] == pytest.approx(-2.61567619302e-03, rel=1e-12)
     assert points["back"]["x2_pg"] == pytest.approx(9.996753706293e-01, rel=1e-12)

@@ -78,10 +78,10 @@ def test_inner_node_is_labelled_and_ota_ports_are_not(section):
 def test_units_match_the_netlist(section, section_build):
     layout, cell = section
     text = (section_build / "sos_lowpass.spice").read_text()
-    assert "MF=20 m=20" in text and "MF=11 m=11" in text
+    assert "MF=36 m=36" in text and "MF=24 m=24" in text
     count = len(unit_instances(layout, cell))
-    print(f"{count} MIM units in the layout, 20 + 11 in the netlist")
-    assert count == 31
+    print(f"{count} MIM units in the layout, 36 + 24 in the netlist")
+    assert count == 60
 
 
 def test_halved_c1_draws_ten_units(kit, section_build, tmp_path):

@@ -23,12 +23,13 @@ PORTS = ["VDD", "VSS", "VIN", "VOUT", "IB1", "IB2"]
 IOPIN = re.compile(r"^C\s+\{iopin\.sym\}.*\blab=(\S+?)[\s}]")
 
 # Kit figures of the sky130A section table
-LAG = 1.324
-C1_UNITS = 20
+LAG = 1.175
+C1_UNITS = 36
 TOLERANCE = 0.03
 SAFE_RATIO = 1.5
-DEFAULT_UNITS = 11
-SAFE_UNITS_MAX = 16
+DEFAULT_Q = 0.96
+DEFAULT_UNITS = 24
+SAFE_UNITS_MAX = 36
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +42,8 @@ def drawn(units):
 
 
 def q_safe_max():
-    return drawn(DEFAULT_UNITS) * math.sqrt(SAFE_RATIO)
+    # Take the largest q that still rounds to the largest safe unit count
+    return LAG * math.sqrt((SAFE_UNITS_MAX + 0.5) / C1_UNITS)
 
 
 def cap_line(text, name):
@@ -59,21 +61,21 @@ def fake_export(case):
     return export
 
 
-def test_default_q_maps_to_eleven_units(kit):
+def test_default_q_maps_to_twenty_four_units(kit):
     section = blocks.sos_lowpass(kit)
     print(section)
-    assert (section.kit, section.cap, section.q) == ("sky130A", "mim", 1.0)
-    assert (section.c1_units, section.c2_units) == (20, 11)
+    assert (section.kit, section.cap, section.q) == ("sky130A", "mim", DEFAULT_Q)
+    assert (section.c1_units, section.c2_units) == (36, 24)
     assert section.unit_pf == pytest.approx(0.25)
-    assert section.c1_pf == pytest.approx(5.0) and section.c2_pf == pytest.approx(2.75)
-    assert section.q_drawn == pytest.approx(drawn(11))
+    assert section.c1_pf == pytest.approx(9.0) and section.c2_pf == pytest.approx(6.0)
+    assert section.q_drawn == pytest.approx(drawn(24))
     assert section.safe_ratio == SAFE_RATIO
     with pytest.raises(AttributeError):
         section.c2_units = 12
 
 
 def test_kit_name_is_accepted():
-    assert blocks.sos_lowpass("sky130A", q=1.1).c2_units == 14
+    assert blocks.sos_lowpass("sky130A", q=1.1).c2_units == 32
 
 
 @pytest.mark.parametrize("units", [4, SAFE_UNITS_MAX])
@@ -91,33 +93,33 @@ def test_reachable_ends(kit):
     print(f"reachable q {low:.5f} to {high:.5f}")
     assert blocks.sos_lowpass(kit, q=low + 1e-4).c2_units == 4
     assert blocks.sos_lowpass(kit, q=high - 1e-4).c2_units == SAFE_UNITS_MAX
-    with pytest.raises(SectionError, match=r"below the least drawn q 0\.5921 \(4 C2 units\).*0\.5749 to 1\.203"):
+    with pytest.raises(SectionError, match=r"below the least drawn q 0\.3917 \(4 C2 units\).*0\.3803 to 1\.183"):
         blocks.sos_lowpass(kit, q=low - 1e-4)
-    with pytest.raises(SectionError, match=r"safe bias ratio IB1 / IB2 would be 0\.971, below 1.*0\.5749 to 1\.203"):
+    with pytest.raises(SectionError, match=r"safe bias ratio IB1 / IB2 would be 0\.973, below 1.*0\.3803 to 1\.183"):
         blocks.sos_lowpass(kit, q=high + 1e-4)
 
 
 def test_q_past_the_range_fails_on_units(kit):
-    with pytest.raises(SectionError, match=r"needs 40\.5\d* C2 units, outside 4 to 40.*0\.5749 to 1\.203"):
+    with pytest.raises(SectionError, match=r"needs 40\.5\d* C2 units, outside 4 to 40.*0\.3803 to 1\.183"):
         blocks.sos_lowpass(kit, q=LAG * math.sqrt(40.5 / C1_UNITS) + 1e-4)
 
 
 # Safe bias ratio
 
 def test_safe_ratio_limit(kit):
-    # 16 units keep a safe ratio of 1.5 * 11 / 16 = 1.031, and 17 units would leave 0.971, below equal bias
+    # 36 units keep a safe ratio of 1.5 * 24 / 36 = 1, and 37 units would leave 0.973, below equal bias
     inside = blocks.sos_lowpass(kit, q=drawn(SAFE_UNITS_MAX))
     print(f"q {drawn(SAFE_UNITS_MAX):.5f}: {inside.c2_units} units, safe ratio {inside.safe_ratio:.5f}")
     assert inside.c2_units == SAFE_UNITS_MAX
     assert inside.safe_ratio == pytest.approx(SAFE_RATIO * DEFAULT_UNITS / SAFE_UNITS_MAX)
     assert inside.safe_ratio >= 1
-    message = (r"q 1\.2206\d* draws 17 C2 units \(q 1\.221\), whose safe bias ratio IB1 / IB2 would be 0\.971, below 1: "
-               r"the kit's safe ratio 1\.5 holds at 11 units, so q may not exceed 1\.203")
+    message = (r"q 1\.1912\d* draws 37 C2 units \(q 1\.191\), whose safe bias ratio IB1 / IB2 would be 0\.973, below 1: "
+               r"the kit's safe ratio 1\.5 holds at 24 units, so q may not exceed 1\.183, the largest q drawn with 36 units")
     with pytest.raises(SectionError, match=message):
         blocks.sos_lowpass(kit, q=drawn(SAFE_UNITS_MAX + 1))
 
 
-@pytest.mark.parametrize("units", [(12, 16), (16, 12)], ids=["rising", "falling"])
+@pytest.mark.parametrize("units", [(26, 36), (36, 26)], ids=["rising", "falling"])
 def test_safe_ratio_scales_above_default_q(kit, units):
     sections = [blocks.sos_lowpass(kit, q=drawn(count)) for count in units]
     for section in sections:
@@ -125,8 +127,8 @@ def test_safe_ratio_scales_above_default_q(kit, units):
         print(f"{section.c2_units} units, q {section.q_drawn:.4f}: safe ratio {section.safe_ratio:.4f}, hand {hand:.4f}")
         assert section.safe_ratio == pytest.approx(hand)
     small, large = sorted(sections, key=lambda section: section.q_drawn)
-    assert small.safe_ratio == pytest.approx(SAFE_RATIO * 11 / 12)
-    assert large.safe_ratio == pytest.approx(SAFE_RATIO * 11 / 16)
+    assert small.safe_ratio == pytest.approx(SAFE_RATIO * 24 / 26)
+    assert large.safe_ratio == pytest.approx(SAFE_RATIO * 24 / 36)
 
 
 @pytest.mark.parametrize("units", [4, 6, DEFAULT_UNITS])
@@ -137,7 +139,7 @@ def test_safe_ratio_holds_at_the_kit_value_below_default_q(kit, units):
 
 
 def test_other_cap_fails(kit):
-    with pytest.raises(SectionError, match=r"cap 'poly' is not available.*reachable q on sky130A: 0\.5749 to 1\.203"):
+    with pytest.raises(SectionError, match=r"cap 'poly' is not available.*reachable q on sky130A: 0\.3803 to 1\.183"):
         blocks.sos_lowpass(kit, cap="poly")
 
 
@@ -146,7 +148,7 @@ def test_uncharacterised_kit_fails():
         blocks.sos_lowpass(Kit("ihp-sg13g2"))
 
 
-@pytest.mark.parametrize("q", [0, -1, float("nan"), float("inf"), "1", True, None])
+@pytest.mark.parametrize("q", [0, -1, float("nan"), float("inf"), "1", True, [1.0]])
 def test_bad_q_fails(kit, q):
     print(f"q {q!r}")
     with pytest.raises(SectionError, match="not a finite positive number.*reachable q on sky130A"):
@@ -160,7 +162,7 @@ def test_huge_q_fails(kit):
 
 @pytest.mark.parametrize("key, value, message", [
     ("lag_factor", None, "has no lag_factor"),
-    ("c1_units", 20.0, "c1_units = 20.0 is not a whole number"),
+    ("c1_units", 36.0, "c1_units = 36.0 is not a whole number"),
     ("unit_pf", "0.25", "unit_pf = '0.25' is not a number"),
     ("q_tolerance", float("nan"), "q_tolerance = nan is not a number"),
     ("lag_factor", 0.0, "lag_factor = 0.0 must be positive"),
@@ -169,7 +171,9 @@ def test_huge_q_fails(kit):
     ("safe_ratio", None, "has no safe_ratio"),
     ("safe_ratio", "1.5", "safe_ratio = '1.5' is not a number"),
     ("safe_ratio", 0.99, "safe_ratio = 0.99 must be at least 1"),
-    ("c2_units_max", 10, "the default q 1 draws 11 C2 units, outside 4 to 10"),
+    ("c2_units_max", 10, "the default q 0.96 draws 24 C2 units, outside 4 to 10"),
+    ("default_q", None, "has no default_q"),
+    ("default_q", 0.0, "default_q = 0.0 must be positive"),
 ])
 def test_garbled_table_fails(key, value, message):
     print(f"[section] {key} = {value!r}")
@@ -185,7 +189,7 @@ def test_garbled_table_fails(key, value, message):
 def test_table_reads_kit_file(kit):
     table = section_table(kit)
     assert (table.unit_side_um, table.c2_units_min, table.c2_units_max) == (11.03, 4, 40)
-    assert (table.lag_factor, table.q_tolerance, table.safe_ratio) == (LAG, TOLERANCE, SAFE_RATIO)
+    assert (table.lag_factor, table.q_tolerance, table.safe_ratio, table.default_q) == (LAG, TOLERANCE, SAFE_RATIO, DEFAULT_Q)
 
 
 def test_symbol_pins_match_schematic_ports():
@@ -195,7 +199,7 @@ def test_symbol_pins_match_schematic_ports():
     assert symbol_pins(SYMBOL) == PORTS
 
 
-@pytest.mark.parametrize("q, units", [(1.0, 11), (1.1, 14)])
+@pytest.mark.parametrize("q, units", [(1.0, 26), (1.1, 32)])
 def test_write_netlist_sets_c2(kit, tmp_path, q, units):
     print(f"q {q}: exporting the section with xschem")
     path = blocks.sos_lowpass(kit, q=q).write_netlist(tmp_path)
@@ -204,14 +208,14 @@ def test_write_netlist_sets_c2(kit, tmp_path, q, units):
     assert re.search(r"^\.subckt wlr_ota VDD VSS INP INN OUT IB\s*$", text, re.M)
     assert "x1 VDD VSS VIN VOUT V1 IB1 wlr_ota" in text
     assert "x2 VDD VSS V1 VOUT VOUT IB2 wlr_ota" in text
-    assert cap_line(text, "C1") == "XC1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=20 m=20"
+    assert cap_line(text, "C1") == "XC1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=36 m=36"
     assert cap_line(text, "C2") == f"XC2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF={units} m={units}"
 
 
 @pytest.mark.parametrize("case, message", [
     ("sos_netlist_c2_no_m.spice", "capacitor C2 carries no m"),
     ("sos_netlist_c2_mf_differs.spice", "capacitor C2 has MF=11 but m=12"),
-    ("sos_netlist_c1_10.spice", "C1 has 10 units in the schematic, the kit's section table says 20"),
+    ("sos_netlist_c1_10.spice", "C1 has 10 units in the schematic, the kit's section table says 36"),
     ("sos_netlist_c2_side.spice", "capacitor C2 has W=10, the kit's unit side is 11.03"),
 ])
 def test_write_netlist_rejects_garbled_capacitors(kit, tmp_path, monkeypatch, case, message):
@@ -225,7 +229,7 @@ def test_write_netlist_checks_change_landed(kit, tmp_path, monkeypatch):
     print("dropping the C2 write, which must fail")
     monkeypatch.setattr(netlist_module, "export", fake_export("sos_netlist_small.spice"))
     monkeypatch.setattr(Path, "write_text", lambda self, text, *args, **kwargs: len(text))
-    with pytest.raises(NetlistError, match="C2 reads 11 units after writing 14"):
+    with pytest.raises(NetlistError, match="C2 reads 11 units after writing 32"):
         blocks.sos_lowpass(kit, q=1.1).write_netlist(tmp_path)
 
 
@@ -240,11 +244,11 @@ def test_build_sos_writes_netlists_layout_and_lef(section_build):
     text = (section_build / "sos_lowpass.spice").read_text()
     assert ".subckt sos_lowpass VDD VSS VIN VOUT IB1 IB2" in text
     assert ".subckt wlr_ota VDD VSS INP INN OUT IB" in text
-    assert cap_line(text, "C2").endswith("MF=11 m=11")
+    assert cap_line(text, "C2").endswith("MF=24 m=24")
     assert (section_build.parent / "wlr_ota" / "wlr_ota.spice").is_file()
     assert (section_build / "sos_lowpass.gds").is_file()
     assert "MACRO sos_lowpass" in (section_build / "sos_lowpass.lef").read_text()
-    assert "C1 20 units and C2 11 units" in (section_build / "build.out").read_text()
+    assert "C1 36 units and C2 24 units" in (section_build / "build.out").read_text()
 
 
 def test_build_sos_on_uncharacterised_kit_fails(tmp_path):

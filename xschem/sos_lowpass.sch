@@ -23,8 +23,8 @@ N 600 120 600 100 {lab=VOUT}
 N 600 180 600 200 {lab=VSS}
 C {wlr_ota.sym} 0 0 0 0 {name=x1}
 C {wlr_ota.sym} 400 0 0 0 {name=x2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=C1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=20 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=C2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=C1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=36 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=C2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=24 spiceprefix=X}
 C {lab_pin.sym} -120 -50 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -120 50 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -120 -20 0 0 {name=l3 sig_type=std_logic lab=VIN}

@@ -89,23 +89,23 @@ N 1520 70 1520 50 {lab=VCN}
 N 1520 130 1520 150 {lab=VSS}
 N 1480 100 1450 100 {lab=VCN}
 N 1520 100 1550 100 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=XPB1 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=XPB1 W=8 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=XPB2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -400 0 0 {name=XPT1 W=4 L=8 nf=1 mult=8 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -400 0 0 {name=XPT1 W=8 L=16 nf=1 mult=8 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -250 0 0 {name=XPT2 W=8 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=XMA W=16 L=2 nf=2 mult=10 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 750 -100 0 0 {name=XMB W=16 L=2 nf=2 mult=10 model=pfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=XND1 W=4 L=8 nf=1 mult=10 model=nfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 750 100 0 0 {name=XND2 W=4 L=8 nf=1 mult=10 model=nfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=XBU1 W=8 L=4 nf=1 mult=5 model=nfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=XBU2 W=8 L=4 nf=1 mult=5 model=nfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=XNO1 W=4 L=8 nf=1 mult=10 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=XND1 W=20 L=2.4 nf=4 mult=10 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 750 100 0 0 {name=XND2 W=20 L=2.4 nf=4 mult=10 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=XBU1 W=2 L=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=XBU2 W=2 L=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=XNO1 W=20 L=2.4 nf=4 mult=10 model=nfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=XNC1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 250 0 0 {name=XNO2 W=4 L=8 nf=1 mult=10 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 250 0 0 {name=XNO2 W=20 L=2.4 nf=4 mult=10 model=nfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 100 0 0 {name=XNC2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 -400 0 0 {name=XPM1 W=4 L=8 nf=1 mult=10 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -400 0 0 {name=XPM1 W=8 L=8 nf=1 mult=10 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -250 0 0 {name=XPC1 W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=XPM2 W=4 L=8 nf=1 mult=10 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=XPM2 W=8 L=8 nf=1 mult=10 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=XPC2 W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=XPR1 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -250 0 0 {name=XPR2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}

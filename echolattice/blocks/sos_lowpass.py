@@ -11,8 +11,7 @@ from echolattice.kit import Kit
 NAME = "sos_lowpass"
 CAPS = ("mim",)
 INTEGER_KEYS = ("c1_units", "c2_units_min", "c2_units_max")
-REAL_KEYS = ("unit_pf", "unit_side_um", "lag_factor", "q_tolerance", "safe_ratio")
-DEFAULT_Q = 1.0
+REAL_KEYS = ("unit_pf", "unit_side_um", "lag_factor", "q_tolerance", "safe_ratio", "default_q")
 CAP_LINE = r"^(X{name}\s+\S+\s+\S+\s+\S+)(.*)$"
 
 
@@ -31,13 +30,14 @@ class Table:
     lag_factor: float
     q_tolerance: float
     safe_ratio: float
+    default_q: float
 
     def q_drawn(self, c2_units):
         return self.lag_factor * math.sqrt(c2_units / self.c1_units)
 
     def default_units(self):
         """C2 unit count of the default section, at which the kit's safe ratio was measured."""
-        return round(self.c1_units * (DEFAULT_Q / self.lag_factor) ** 2)
+        return round(self.c1_units * (self.default_q / self.lag_factor) ** 2)
 
     def safe_ratio_at(self, c2_units):
         """Largest safe IB1 / IB2 for C2_UNITS, taking Q as growing with sqrt(IB1 / IB2) and with sqrt(C2).
@@ -51,10 +51,6 @@ class Table:
         """Largest C2 unit count whose safe ratio is at least 1."""
         return min(self.c2_units_max, math.floor(self.safe_ratio * self.default_units()))
 
-    def q_safe_max(self):
-        """The Q that the default section reaches at the kit's safe ratio."""
-        return self.q_drawn(self.default_units()) * math.sqrt(self.safe_ratio)
-
     def pieces(self):
         """Reachable q as merged (low, high) intervals, one or more per C2 unit count."""
         pieces = []
@@ -63,8 +59,6 @@ class Table:
             drawn = self.q_drawn(units)
             low = max(self.lag_factor * math.sqrt((units - 0.5) / self.c1_units), drawn / (1 + self.q_tolerance))
             high = self.lag_factor * math.sqrt((units + 0.5) / self.c1_units)
-            if units == top:
-                high = min(high, self.q_safe_max())
             if self.q_tolerance < 1:
                 high = min(high, drawn / (1 - self.q_tolerance))
             if pieces and low <= pieces[-1][1]:
@@ -167,7 +161,7 @@ def section_table(kit):
         values[key] = value
 
     # Check the values make sense together
-    for key in INTEGER_KEYS + ("unit_pf", "unit_side_um", "lag_factor"):
+    for key in INTEGER_KEYS + ("unit_pf", "unit_side_um", "lag_factor", "default_q"):
         if values[key] <= 0:
             raise SectionError(f"kit {kit.name}: [section] {key} = {values[key]} must be positive")
     if values["q_tolerance"] < 0:
@@ -178,22 +172,25 @@ def section_table(kit):
         raise SectionError(f"kit {kit.name}: [section] c2_units_min {values['c2_units_min']} exceeds c2_units_max {values['c2_units_max']}")
     table = Table(kit=kit.name, **values)
     if not table.c2_units_min <= table.default_units() <= table.c2_units_max:
-        raise SectionError(f"kit {kit.name}: [section] the default q {DEFAULT_Q:g} draws {table.default_units()} C2 units, "
+        raise SectionError(f"kit {kit.name}: [section] the default q {table.default_q:g} draws {table.default_units()} C2 units, "
                            f"outside {table.c2_units_min} to {table.c2_units_max}, so its safe_ratio has no section")
     return table
 
 
-def sos_lowpass(kit, cap="mim", q=DEFAULT_Q):
+def sos_lowpass(kit, cap="mim", q=None):
     """Map a requested Q onto the section's capacitor unit counts on KIT.
 
     q is the Q of an ideal second-order low-pass with the same peak gain at equal bias. The OTA's own lag
     raises the section's Q above sqrt(C2 / C1), by the kit's measured lag factor. Above the default q the
     section's safe bias ratio IB1 / IB2 is the kit's, measured at the default, times the square of the
     default's drawn q over this one's, and below it the kit's. A q whose safe ratio would fall below 1 is
-    refused.
+    refused. Without q, the kit's default q is drawn, the one whose peak is centred in its row over the
+    corner crossings and mismatch.
     """
     kit = kit if isinstance(kit, Kit) else Kit(kit)
     table = section_table(kit)
+    if q is None:
+        q = table.default_q
 
     # Check the request
     if cap not in CAPS:
@@ -227,7 +224,8 @@ def sos_lowpass(kit, cap="mim", q=DEFAULT_Q):
         raise SectionError(
             f"q {q:g} draws {c2_units} C2 units (q {q_drawn:.4g}), whose safe bias ratio IB1 / IB2 would be "
             f"{safe_ratio:.3g}, below 1: the kit's safe ratio {table.safe_ratio:g} holds at {table.default_units()} "
-            f"units, so q may not exceed {table.q_safe_max():.4g}, the Q that section reaches there; {table.reach()}")
+            f"units, so q may not exceed {table.pieces()[-1][1]:.4g}, the largest q drawn with {table.safe_units_max()} units; "
+            f"{table.reach()}")
 
     return Section(
         kit=kit.name,
