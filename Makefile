@@ -18,7 +18,7 @@ CONFIG_ihp-sg13g2 = signoff/sos_sg13g2.toml
 OTA_BENCHES_sky130A = ota_transfer op_margin coupling_ac
 OTA_BENCHES_ihp-sg13g2 = ota_transfer op_margin coupling_ac leakage
 
-.PHONY: all ota sos prim-demo views ota-char mc-long datasheet-plots layout-picture test signoff clean venv
+.PHONY: all ota sos prim-demo views ota-char mc-long crossings crossings-mc datasheet-plots layout-picture test signoff clean venv
 
 all: $(addprefix ota-,$(OTA_KITS)) $(addprefix sos-,$(SOS_KITS)) $(addprefix prim-demo-,$(PRIM_KITS))
 
@@ -84,6 +84,26 @@ mc-long: sos-sky130A
 		--out build/mc/offset; status=$$?; \
 	$(PYTHON) benches/sos/sample_stats.py build/mc/offset/spec/offset vos_mv 300 || exit 1; \
 	exit $$status
+
+# Run the section's benches at every crossing of the specification's ranges, outside CI
+# Set CROSSINGS_CORES to cap the parallel ngspice runs, which default to every core.
+CROSSINGS_ARGS = --kit $(KIT) --config $(CONFIG_$(KIT)) --out build/crossings/$(KIT) $(if $(CROSSINGS_CORES),-j $(CROSSINGS_CORES))
+
+crossings: venv
+	$(if $(filter $(KIT),$(SOS_KITS)),,$(error make crossings: kit $(KIT) has no section, only $(SOS_KITS) has one))
+	@$(MAKE) --no-print-directory ota-$(KIT) sos-$(KIT)
+	$(PYTHON) benches/studies/crossings/run.py $(CROSSINGS_ARGS)
+
+# Draw mismatch samples of the section's peaks at the extreme crossings of make crossings and at the locked corners
+CROSSINGS_SAMPLES ?= 40
+CROSSINGS_SEED ?= 8201
+CROSSINGS_AT ?= highest_10khz,lowest_100hz,tt,ss_cold_low,ff_hot_high
+
+crossings-mc: venv
+	$(if $(filter $(KIT),$(SOS_KITS)),,$(error make crossings-mc: kit $(KIT) has no section, only $(SOS_KITS) has one))
+	@$(MAKE) --no-print-directory ota-$(KIT) sos-$(KIT)
+	$(PYTHON) benches/studies/crossings/run.py $(CROSSINGS_ARGS) --samples $(CROSSINGS_SAMPLES) \
+		--seed-start $(CROSSINGS_SEED) --at $(CROSSINGS_AT)
 
 # Draw the section datasheet's plots from fresh ac and thd runs and from the samples of make mc-long
 datasheet-plots: sos-sky130A
