@@ -682,7 +682,8 @@ def run_crossings(args, config, kit, out, command):
         values = crossing_values(results, point)
         csv_rows.append([point.name] + [FAILED if values[column] is None else repr(values[column])
                                         for column, _, _ in TABLE_COLUMNS])
-    write_csv(out / "crossings.csv", header, csv_rows)
+    # Keep a subset's table apart, since the mismatch mode picks its points from the full one
+    write_csv(out / ("crossings_subset.csv" if args.only else "crossings.csv"), header, csv_rows)
     failures = [run for run in jobs if run.error]
     (out / "failures.txt").write_text("".join(f"{run.label}: {run.error}\n" for run in failures))
     lines = summary(points, results)
