@@ -336,3 +336,10 @@ def test_a_failed_value_is_never_a_picked_point(tmp_path):
     table["c"]["peak_10khz_db"] = None
     with pytest.raises(study.StudyError, match="failed at c"):
         study.pick_point("highest_10khz", table)
+
+
+def test_a_garbled_crossings_table_fails(tmp_path):
+    path = tmp_path / "crossings.csv"
+    path.write_text("crossing,peak_100hz_db,peak_10khz_db\na,0.9,1.7\nb,0.8,2.1x\n")
+    with pytest.raises(study.StudyError, match="cannot read"):
+        study.read_crossings_csv(path)

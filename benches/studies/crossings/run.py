@@ -581,8 +581,11 @@ def read_crossings_csv(path):
         rows = list(csv.DictReader(handle))
     table = {}
     for row in rows:
-        table[row["crossing"]] = {key: (None if value == FAILED else float(value))
-                                  for key, value in row.items() if key != "crossing"}
+        try:
+            table[row["crossing"]] = {key: (None if value == FAILED else float(value))
+                                      for key, value in row.items() if key != "crossing"}
+        except (KeyError, TypeError, ValueError):
+            raise StudyError(f"{path}: cannot read the row {row}") from None
     return table
 
 
