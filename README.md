@@ -54,6 +54,8 @@ A run that is killed exits non-zero and fails too. `make signoff` runs every con
 | `make layout-picture` | the datasheet's picture of the section's layout in `doc/figures/`, drawn with KLayout |
 | `make ota-char KIT=sky130A` | the OTA's benches of that kit's configuration on its extracted netlist at every locked corner, in `build/char/KIT/wlr_ota/` |
 | `make mc-long` | the section's offset bench over 300 mismatch samples at tt, with their mean and sigma (not run in CI) |
+| `make crossings` | the section's ac, psrr and inner_margin benches on its extracted netlist at the 40 crossings of the specification's ranges, checked against signoff at the locked extremes, into `build/crossings/sky130A/` and the table of `doc/studies/corner_crossings.rst` (not run in CI; `CROSSINGS_CORES=N` caps the cores) |
+| `make crossings-mc` | 40 mismatch samples of the section's peaks at the extreme crossings of `make crossings` and at the locked corners, with their mean and sigma, into the same page (not run in CI) |
 | `make datasheet-plots` | the section datasheet's Bode, THD and offset plots in `doc/figures/`, from fresh ac and thd runs and the samples of `make mc-long` (installs matplotlib into `.venv`) |
 | `make signoff` | `make all`, then `signoff run` on every configuration |
 | `make test` | the unit tests, which fail when no test runs. A `.venv` whose python does not run is made again first. |
