@@ -10,6 +10,9 @@ OTA_KITS = sky130A ihp-sg13g2
 SOS_KITS = sky130A
 PRIM_KITS = sky130A ihp-sg13g2
 
+# Workers of make test, one per core by default
+TEST_WORKERS ?= auto
+
 # Sign-off configuration of each kit
 CONFIG_sky130A = signoff/sos_sky130.toml
 CONFIG_ihp-sg13g2 = signoff/sos_sg13g2.toml
@@ -65,10 +68,11 @@ venv:
 	fi
 	@$(MAKE) --no-print-directory $(INSTALLED)
 
-# Run the unit tests
-# Treat pytest's exit 5 as a failure, because it means that no test ran.
+# Run the unit tests on one pytest-xdist worker per core
+# Set TEST_WORKERS to a count to use fewer cores. Treat pytest's exit 5 as a failure, because it means that
+# no test ran.
 test: venv
-	$(PYTHON) -m pytest -q; status=$$?; \
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS); status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest ran no test"; exit 1; fi; \
 	exit $$status
 

@@ -28,10 +28,10 @@ Pending list                                           0
 Whole run                                              2585        43 min 5 s
 =====================================================  ==========  ==================================
 
-The unit tests run one at a time. They include the section build of the session fixture, ngspice runs of the
-benches on their fixtures and on the schematics of both kits, KLayout runs of the ihp-sg13g2 device layer,
-and one fresh virtual environment that ``tests/test_make_venv.py`` installs into a temporary copy of the
-project.
+The unit tests run side by side, one pytest-xdist worker per core. They include the section build of the
+session fixture, ngspice runs of the benches on their fixtures and on the schematics of both kits, KLayout
+runs of the ihp-sg13g2 device layer, and one fresh virtual environment that ``tests/test_make_venv.py``
+installs into a temporary copy of the project.
 
 Checks of sos_sky130
 --------------------

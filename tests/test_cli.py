@@ -29,16 +29,18 @@ def test_build_ota_writes_layout_and_netlist(tmp_path):
     assert {"VDD", "VSS", "INP", "INN", "OUT", "IB"} <= labels
 
 
-def test_unknown_kit_fails():
-    result = run("build", "ota", "--kit", "nokit")
+def test_unknown_kit_fails(tmp_path):
+    result = run("build", "ota", "--kit", "nokit", "--root", str(tmp_path))
     assert result.returncode == 1
+    assert not any(tmp_path.iterdir())
     assert "unknown kit 'nokit'" in result.stderr
     assert "sky130A" in result.stderr
 
 
-def test_unknown_block_fails():
-    result = run("build", "mixer", "--kit", "sky130A")
+def test_unknown_block_fails(tmp_path):
+    result = run("build", "mixer", "--kit", "sky130A", "--root", str(tmp_path))
     assert result.returncode != 0
+    assert not any(tmp_path.iterdir())
     assert "invalid choice" in result.stderr
 
 

@@ -62,6 +62,8 @@ def run_fixture(folder, path=None):
     if ngspice is None:
         pytest.fail("ngspice is not on PATH, so the ideal peak cannot be measured")
 
+    # Give ngspice one thread, as every bench run has
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
     try:
         result = subprocess.run(
             [ngspice, "-b", str(FIXTURE)],
