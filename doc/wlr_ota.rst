@@ -42,32 +42,39 @@ The output stage is drawn for supply rejection. In the section, each OTA output 
 near f0 is about 1 / (2 pi f0 C), so femtofarads from VDD into OUT, or into the PMOS mirror's diode node PG,
 decide the section's rejection at 1 kHz. Every device with its drain on OUT or on PG is therefore a single
 narrow device. The NMOS cascodes XNC1 and XNC2 take their gate from VCN, which a long narrow diode (XNB)
-develops from a copy of the reference (XPR1 under XPR2). VCN sits about 0.1 V to 0.17 V above what the lower
-devices XNO1 and XNO2 need, so they stay saturated and the stack on PG has a high output resistance. The PMOS
-cascodes XPC1 and XPC2 stay self-cascodes, and their short length gives the lower devices 0.14 V to 0.21 V in
-weak inversion. The supply-rejection study gives the admittance from VDD into OUT of both designs.
+develops from a copy of the reference (XPR1 under XPR2). VCN keeps the lower devices XNO1 and XNO2 in
+saturation, so the stack on PG has a high output resistance. The PMOS cascodes XPC1 and XPC2 stay
+self-cascodes, and their short length keeps the lower devices in saturation too. The supply-rejection study gives the admittance from VDD into OUT of both designs.
 
-The diodes, the output mirrors and the PMOS mirror have 320 um2 of gate per device, and so does each side of
-the pair, for the offset budget. The output mirror gain M is 1 (XNO1 and XND1 have the same number of units),
-not the 4 of the first plan. The well-coupling study shows that M = 4 lets the pair's well capacitance and the
-pole of the diode nodes lift the section's peak gain to 13.8 dB.
+The diodes and the output mirrors have 480 um2 of gate per device, the PMOS mirror 640 um2 and each side of
+the pair 320 um2, for the offset budget. The output mirror gain M is 1 (XNO1 and XND1 have the same number of
+units), not the 4 of the first plan. The well-coupling study shows that M = 4 lets the pair's well capacitance
+and the pole of the diode nodes lift the section's peak gain to 13.8 dB.
+
+The NMOS diodes and mirrors are wide and short (W/L = 8.3 per unit) so that they stay in weak inversion up to
+the bias for f0 = 10 kHz. Their gate capacitance and gm / ID then hold still over the tuning range, and so does
+the lag that the diode nodes give the OTA. The bump transistors keep the W/L of the first sizing at a sixteenth
+of its area. With the wide diodes they take only a few percent of the tail, and their gates no longer load the
+diode nodes. The reference diode XPB1 and the tail source XPT1 have four times the area of the first sizing at
+the same W/L, because the reference's Vt mismatch set most of the section's peak spread under mismatch. The
+corner-crossing study gives the attempts behind these sizes.
 
 ========  ========  ========  ========  ====  ====  ===================================
 Instance  Type      W (um)    L (um)    nf    mult  Role
 ========  ========  ========  ========  ====  ====  ===================================
-XPB1      pfet      4         8         1     1     reference diode, lower
+XPB1      pfet      8         16        1     1     reference diode, lower
 XPB2      pfet      8         0.5       1     1     reference diode, upper
 XPR1      pfet      4         8         1     1     reference copy for the cascode bias
 XPR2      pfet      8         0.5       1     1     reference copy, upper
 XNB       nfet      0.5       20        1     1     cascode bias diode, VCN
-XPT1      pfet      4         8         1     8     tail source
+XPT1      pfet      8         16        1     8     tail source
 XPT2      pfet      8         0.5       1     8     tail cascode
 XMA, XMB  pfet      16        2         2     10    input pair, split wells
-XND1/2    nfet      4         8         1     10    degeneration diodes
-XBU1/2    nfet      8         4         1     5     bump transistors
-XNO1/2    nfet      4         8         1     10    output mirrors
+XND1/2    nfet      20        2.4       4     10    degeneration diodes
+XBU1/2    nfet      2         1         1     5     bump transistors
+XNO1/2    nfet      20        2.4       4     10    output mirrors
 XNC1/2    nfet      4         1         1     1     output cascodes, gate on VCN
-XPM1/2    pfet      4         8         1     10    PMOS output mirror
+XPM1/2    pfet      8         8         1     10    PMOS output mirror
 XPC1/2    pfet      2         0.25      1     1     PMOS output cascodes
 ========  ========  ========  ========  ====  ====  ===================================
 
@@ -94,8 +101,8 @@ study, section After extraction).
 =====================  ===================  ==============================================
 Figure                 Value                Run
 =====================  ===================  ==============================================
-Size                   169.0 um x 154.7 um  ``make ota KIT=sky130A``
-Area                   26135 um2            ``signoff run signoff/sos_sky130.toml``
+Size                   163.2 um x 188.0 um  ``make ota KIT=sky130A``
+Area                   30676 um2            ``signoff run signoff/sos_sky130.toml``
 DRC, LVS, extraction   clean                ``signoff run signoff/sos_sky130.toml``
 Guard rings            2 closed rings       ``python3 -m echolattice.check.enclosure --all-guarded``
 =====================  ===================  ==============================================
