@@ -72,6 +72,13 @@ def test_an_attempt_keeps_the_baseline_where_it_changes_nothing(exported, tmp_pa
     assert (devices["XPM2"]["w"], devices["XPM2"]["l"]) == (8, 4)
 
 
+def test_the_size_cells_of_the_attempts_table(exported, tmp_path):
+    devices = sized(tmp_path, study.apply_sizes(exported[0], study.attempt_sizes(study.ATTEMPTS[9])))
+    assert study.size_cell(devices, study.NMOS_MIRROR) == "16/2 nf2 x10"
+    assert study.size_cell(devices, ("XPT1",)) == "8/16 x8"
+    assert study.size_cell(devices, ("XPT1", "XPB1")) == "mixed"
+
+
 def test_a_wrong_device_name_is_refused(exported):
     with pytest.raises(study.StudyError, match="no device XNO3"):
         study.apply_sizes(exported[0], {"XNO3": dict(W=4)})

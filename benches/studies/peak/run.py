@@ -606,9 +606,24 @@ def picked(pair, digits=3):
     return ("failed", "failed") if pair is None else (crossings.number(pair[1], digits), pair[0])
 
 
+def size_cell(devices, group):
+    """W/L of a group of devices in um, with nf when above 1 and the units, or 'mixed' when they differ."""
+    texts = set()
+    for name in group:
+        device = devices[name]
+        fingers = f" nf{device['nf']}" if device["nf"] > 1 else ""
+        texts.add(f"{device['w']:g}/{device['l']:g}{fingers} x{device['mult']}")
+    return texts.pop() if len(texts) == 1 else "mixed"
+
+
 def attempt_rows(selected, figures):
-    return [[str(index), ATTEMPTS[index].name, ATTEMPTS[index].description, str(ATTEMPTS[index].c1),
-             str(ATTEMPTS[index].c2)] for index in selected]
+    rows = []
+    for index in selected:
+        attempt, devices = ATTEMPTS[index], figures[index]["devices"]
+        rows.append([str(index), attempt.name, attempt.description]
+                    + [size_cell(devices, group) for group in (NMOS_MIRROR, PMOS_MIRROR, BUMP, ("XPB1",), ("XPT1",))]
+                    + [str(attempt.c1), str(attempt.c2)])
+    return rows
 
 
 def tt_rows(selected, figures):
@@ -659,7 +674,9 @@ def sensitivity_rows(rows, devices, scale, digits):
 
 
 TABLES = [
-    ("attempts", "Attempts", ["attempt", "name", "change", "c1", "c2"], attempt_rows),
+    ("attempts", "The attempts, with W/L in um, the fingers when more than one and the units of each group of "
+     "devices, and the capacitor units", ["attempt", "name", "change", "xnd_xno", "xpm", "xbu", "xpb1", "xpt1", "c1",
+                                          "c2"], attempt_rows),
     ("tt", "Peaks at tt, 27 C, 1.8 V in dB, and the bias trimmed to 1 kHz",
      ["attempt", "name", "peak_100hz_db", "peak_db", "peak_10khz_db", "iref_na"], tt_rows),
     ("crossings", "Peaks over the crossings in dB",
@@ -792,7 +809,7 @@ def attempt_figures(index, tt_job, jobs, devices, constants):
     offset_samples = crossings.sample_statistics([(job.key, job.value("offset_v"))
                                                   for job in kinds["offset_mismatch"]])
     figures = dict(
-        tt=tt_job.run.figures,
+        devices=devices, tt=tt_job.run.figures,
         crossings=crossing_summary({job.key: job.run.figures for job in kinds["crossings"]}),
         sigmas=sample_sigmas({job.key: job.run.figures for job in kinds["mismatch"]}),
         offset=next(job.value("offset_v") for job in kinds["offset_step"] if job.key is None),
