@@ -28,7 +28,7 @@ Pending list                                           0
 Whole run                                              2585        43 min 5 s
 =====================================================  ==========  ==================================
 
-The unit tests run side by side, one pytest-xdist worker per core. They include the section build of the
+In the run of 61a1470 the unit tests ran one at a time. They include the section build of the
 session fixture, ngspice runs of the benches on their fixtures and on the schematics of both kits, KLayout
 runs of the ihp-sg13g2 device layer, and one fresh virtual environment that ``tests/test_make_venv.py``
 installs into a temporary copy of the project.
@@ -106,6 +106,17 @@ op_margin     3     194           69             seven bias points at three inpu
 coupling_ac   3     56            23             trim of two OTAs in the loop
 leakage       3     49            25             trims to 100 Hz, 1 kHz and 10 kHz, an operating point each
 ============  ====  ============  =============  ============================================
+
+Rows and tests added after that run
+-----------------------------------
+
+The figures above come from the run of 61a1470. Since then, three project rows hold the section's peak under
+mismatch (``peak_mismatch_100hz``, ``peak_mismatch_1khz`` and ``peak_mismatch_10khz``). They share one set of
+runs, the ac bench over 40 samples at ss_cold_low and at ff_hot_high, which is 80 runs. At the 39 s that one
+ac run took in the run of 61a1470, they add about 3,100 core-seconds, or about 6.5 minutes of the eight cores.
+No crossing of the specification's ranges misses a row on the resized section, so no crossing row runs in CI.
+The unit tests now run on every core (pytest-xdist), which the run of 61a1470 did not. The next CI run renews
+this page with measured figures.
 
 What the hour still holds
 -------------------------

@@ -172,6 +172,19 @@ Findings
        0.12 at 1 kHz and 0.13 to 0.16 at 10 kHz over the locked corners. On the extracted OTA it is 0.10 to 0.11,
        0.12 to 0.14 and 0.15 to 0.17 (``signoff sim signoff/sos_sky130.toml admittance`` on commit 3192012).
      - Met
+   * - DR19
+     - minor
+     - In plain ngspice two diodes of the sky130A mismatch section read 0.06 mV, then -0.90 mV and +0.88 mV after
+       two ``reset`` commands, so a search that resets would draw a new sample at each step.
+     - The benches trim with ``alter`` on the bias sources and never ``reset``.
+     - ``tests/test_sample_trim.py`` runs the offset bench's own trim block on the section's schematic with
+       mismatch at seed 1 and checks that every printed node returns within 1 uV when the bias returns after
+       the trim. On the sizing of commit 3c7f48e VOUT - VIN read -2.615676 mV at 4 nA before and after the
+       trim to 1 kHz. With the seed option that signoff writes, a ``reset`` keeps the
+       same draw in ngspice-45, and without it a ``reset`` draws a new one (+2.351021 mV). A scan of every
+       committed deck and of the generated decks finds no ``reset`` (``python3 -m pytest
+       tests/test_sample_trim.py -s``).
+     - Met
 
 Noted without a failing case
 ----------------------------

@@ -51,24 +51,32 @@ denominator becomes ::
     s^2 (C1 (C2 - Clag2) + Clag1 Clag2) + s (C1 gm2 - gm1 Clag2 - gm2 Clag1) + gm1 gm2
 
 The lag takes damping away, so the section's Q is larger than sqrt(C2 / C1), and a large bias ratio
-gm1 / gm2 can drive the damping term to zero. The section therefore uses C2 smaller than C1. C1 is 20 units
-and C2 is 11 units of a 0.25 pF MIM capacitor (W = L = 11.03 um), which is 5 pF and 2.75 pF. Each OTA input is
+gm1 / gm2 can drive the damping term to zero. The section therefore uses C2 smaller than C1. C1 is 36 units
+and C2 is 24 units of a 0.25 pF MIM capacitor (W = L = 11.03 um), which is 9 pF and 6 pF. Each OTA input is
 also a well of about 0.6 pF (see "Lag of the OTA" below), which the equation leaves out.
+
+The capacitors are large against the OTA's own capacitances on purpose. The lag's capacitance does not follow
+the MIM's corner, and the lag's share of the Q moves the peak over the corners and over the tuning range. The
+sizing attempts for the section's peak give the study behind these counts.
 
 Choosing Q and the bias ratio
 -----------------------------
 
 ``blocks.sos_lowpass(kit, cap="mim", q=1.0)`` returns the capacitor unit counts for a requested Q. Here q is the
 Q of an ideal second-order section with the same peak gain at equal bias. The kit file holds the measured lag
-as ``lag_factor``, the ratio of that Q to sqrt(C2 / C1). On sky130A it is 1.324, from the ac bench's peak of
-1.146 dB at tt with 11 units for C2. ``tests/test_sos_lowpass.py`` runs the ac bench on the section and fails
-when the kit's factor is more than 1 % away from it. ::
+as ``lag_factor``, the ratio of that Q to sqrt(C2 / C1). On sky130A it is 1.175, from the ac bench's peak of
+1.016 dB at tt on the schematic with 24 units for C2. ``tests/test_sos_lowpass.py`` runs the ac bench on the
+section and fails when the kit's factor is more than 1 % away from it.
+
+Without q the call draws the kit's ``default_q``, 0.96 on sky130A, which puts the peak in the middle of its row
+over the crossings of the specification's ranges and under mismatch after extraction. ``make sos`` builds that
+section. ::
 
     from echolattice import Kit, blocks
 
-    section = blocks.sos_lowpass(Kit("sky130A"), q=1.0)
-    section.c1_units, section.c2_units      # 20, 11
-    section.safe_ratio                      # 1.5
+    section = blocks.sos_lowpass(Kit("sky130A"))
+    section.q, section.c1_units, section.c2_units      # 0.96, 36, 24
+    section.safe_ratio                                  # 1.5
     section.write_netlist("build/my_section")
 
 The safe bias ratio of the default section is the kit's ``safe_ratio``, 1.5. It is the largest IB1 / IB2 on a
@@ -77,35 +85,35 @@ corner and at both ends of the tuning range. Above the default q, ``safe_ratio``
 drawn q, because Q grows as sqrt(C2) and as sqrt(IB1 / IB2). Below the default it stays at 1.5, because the
 lag makes Q grow faster than sqrt(IB1 / IB2) and a scaled-up ratio would overstate it.
 
-C1 stays at 20 units and C2 takes the nearest whole number of units from 4 to 16. The call refuses, with
-``SectionError``, a q whose safe ratio would fall below 1, which on sky130A is a q above 1.203, the Q that the
-default section reaches at its safe ratio. It also refuses a q that the nearest count misses by more than 3 %,
-a capacitor other than ``"mim"``, and a kit whose file has no measured lag. On sky130A it reaches q from 0.575
-to 1.203, with gaps between neighbouring unit counts below q = 0.813.
+C1 stays at 36 units and C2 takes the nearest whole number of units from 4 to 36. The call refuses, with
+``SectionError``, a q whose safe ratio would fall below 1, which on sky130A is a q above 1.183, the largest q
+that 36 units draw. It also refuses a q that the nearest count misses by more than 3 %, a capacitor other than
+``"mim"``, and a kit whose file has no measured lag. On sky130A it reaches q from 0.380 to 1.183, with gaps
+between neighbouring unit counts below q = 0.538.
 
 Operating point
 ---------------
 
-The tail of each OTA is 8 times its IB, and a copy of IB biases the NMOS output cascodes. f0 = 1 kHz needs
-IB1 = IB2 of 3.57 nA to 3.66 nA over the locked corners. The ``op_branches`` bench reads every branch from
-VDD at tt with f0 trimmed to 1 kHz (``signoff sim signoff/sos_sky130.toml op_branches --schematic --corner
-tt``).
+The tail of each OTA is 8 times its IB, and a copy of IB biases the NMOS output cascodes. The ``op_branches``
+bench reads every branch from VDD at tt with f0 trimmed to 1 kHz (``signoff sim signoff/sos_sky130.toml
+op_branches --schematic --corner tt`` on commit e9367dc). On the schematic, f0 = 1 kHz needs IB1 = IB2 of
+4.51 nA at tt.
 
 ==========================  ==========  ==========
 Branch at tt                OTA1 (nA)   OTA2 (nA)
 ==========================  ==========  ==========
-IB diode (XPB1)             3.57        3.57
-cascode bias copy (XPR1)    3.57        3.57
-tail (XPT1)                 28.54       28.54
-PMOS mirror diode (XPM1)    9.49        9.49
-PMOS mirror output (XPM2)   9.48        9.48
-Sum                         54.65       54.65
+IB diode (XPB1)             4.51        4.51
+cascode bias copy (XPR1)    6.33        6.33
+tail (XPT1)                 36.10       36.10
+PMOS mirror diode (XPM1)    16.98       16.98
+PMOS mirror output (XPM2)   16.96       16.96
+Sum                         80.88       80.88
 ==========================  ==========  ==========
 
-The two sums give 109.29 nA, equal to the current out of the VDD source. The pair's bump path carries the
-part of the tail that does not reach the mirrors. The table comes from the schematic, because the branches are
-read by device name. After extraction, f0 = 1 kHz needs 3.96 nA to 4.02 nA over the locked corners, from the
-psrr bench's trims in the sign-off run of commit 3192012.
+The two sums give 161.75 nA, equal to the current out of the VDD source. The cascode bias copy XPR1 has the
+reference's W/L at half its length, and it carries 1.4 times IB. Each side of the pair passes its current to a
+mirror, so the bump transistors carry the rest of the tail, 2.15 nA or 6 % of it. The table comes from the schematic, because the branches
+are read by device name.
 
 Layout
 ------
@@ -123,7 +131,7 @@ run above the tracks in one shielded route, on metal2 between grounded metal2 wi
 floor. No V1 or VOUT wire runs beside a VDD wire.
 
 C1 and C2 are units of ``sky130_fd_pr__cap_mim_m3_1`` from the kit's Magic generator, 11.03 um square and
-0.25 pF each, in one array of two rows over a shared metal3 bottom plate on VSS. The columns are interleaved
+0.25 pF each, in one array of three rows over a shared metal3 bottom plate on VSS. The columns are interleaved
 from the middle outwards so that the two capacitors share a centroid. C1's top plates join on a metal4 bus
 under the array and C2's on a bus over it, so V1 and VOUT never cross. The array is drawn from the unit counts
 in the schematic netlist, so a section built for another q, or a schematic with another C1, gets its own
@@ -132,17 +140,17 @@ array.
 =========================  ==========================  ===================================================
 Figure                     Value                       Run
 =========================  ==========================  ===================================================
-Size                       340.0 um x 195.8 um         ``make sos KIT=sky130A``
-Area                       66571 um2                   ``signoff run signoff/sos_sky130.toml``
-Capacitor columns          1121121221211211            ``make sos KIT=sky130A`` (1 for C1, 2 for C2)
-Centroid distance          0.80 um                     ``make sos KIT=sky130A``
+Size                       328.3 um x 241.0 um         ``make sos KIT=sky130A``
+Area                       79138 um2                   ``signoff run signoff/sos_sky130.toml``
+Capacitor columns          12121121211212112121        ``make sos KIT=sky130A`` (1 for C1, 2 for C2)
+Centroid distance          0.00 um                     ``make sos KIT=sky130A``
 DRC, LVS, extraction, LEF  clean                       ``signoff run signoff/sos_sky130.toml``
 Guard rings                4 closed rings, every       ``python3 -m echolattice.check.enclosure
                            device inside one           --all-guarded``
 =========================  ==========================  ===================================================
 
-The C2 column in the middle holds one unit over an empty slot, which puts C2's centroid 0.80 um from C1's.
-The area misses the specification's 20000 um2 stretch row by a factor of 3.3. The two OTAs take 52270 um2 of
+With 36 and 24 units in three rows every column belongs to one capacitor, and the two centroids coincide.
+The area misses the specification's 20000 um2 stretch row by a factor of 4.0. The two OTAs take 61352 um2 of
 it, mostly in their routing channels, and the MIM array cannot sit over them because their tracks run on
 metal3, the MIM's bottom plate.
 
