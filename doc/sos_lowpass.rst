@@ -328,27 +328,28 @@ Lag of the OTA
 ~~~~~~~~~~~~~~
 
 The admittance bench measures one extracted OTA at the bias that trims the extracted section to each f0
-(``signoff sim signoff/sos_sky130.toml admittance`` on commit 3192012). gm and Clag are the real part and minus
+(``signoff sim signoff/sos_sky130.toml admittance`` on commit e9367dc). gm and Clag are the real part and minus
 the imaginary part over w of the output current per volt on INP, with the output held at 1.2 V, and Cin is the
-capacitance into INP. The peaks come from the ac bench of the same commit's sign-off run.
+capacitance into INP. Clag / C1 is taken with the drawn C1 of 9 pF. The peaks come from the ac bench of the
+sign-off run of the same commit.
 
 =================================  =========  ===========  ===========
 Figure                             tt         ss_cold_low  ff_hot_high
 =================================  =========  ===========  ===========
-gm at 1 kHz (nS)                   34.32      37.96        30.79
-Clag at 1 kHz (fF)                 654        702          602
-Cin at 1 kHz (fF)                  717        752          676
-Clag / C1 at 100 Hz                0.106      0.113        0.100
-Clag / C1 at 1 kHz                 0.131      0.140        0.120
-Clag / C1 at 10 kHz                0.164      0.174        0.152
-peak at the same f0 (dB), 100 Hz   1.100      0.997        1.193
-peak at the same f0 (dB), 1 kHz    1.366      1.251        1.469
-peak at the same f0 (dB), 10 kHz   1.787      1.617        1.938
+gm at 1 kHz (nS)                   58.59      65.29        51.95
+Clag at 1 kHz (fF)                 794        853          726
+Cin at 1 kHz (fF)                  702        736          661
+Clag / C1 at 100 Hz                0.071      0.076        0.067
+Clag / C1 at 1 kHz                 0.088      0.095        0.081
+Clag / C1 at 10 kHz                0.111      0.118        0.103
+peak at the same f0 (dB), 100 Hz   0.974      0.911        1.027
+peak at the same f0 (dB), 1 kHz    1.137      1.061        1.196
+peak at the same f0 (dB), 10 kHz   1.388      1.276        1.488
 =================================  =========  ===========  ===========
 
-Clag / C1 grows with f0 by about 25 % per decade, and the peak grows with it. Against the schematic the layout
-adds about 15 % to Clag and 20 % to Cin at 1 kHz. The inverting input gives the same gm within 0.6 % and the
-same Clag within 1 %.
+Clag / C1 grows with f0 by about 25 % per decade, as it did on the first sizing, but it is two thirds of the
+first sizing's share of C1, so the peak grows by less. The inverting input gives the same gm within 0.5 % and
+the same Clag within 1 %. The sizing attempts for the section's peak give the history of these figures.
 
 Bias ratio and ring-down
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -110,39 +110,40 @@ Guard rings            2 closed rings       ``python3 -m echolattice.check.enclo
 Transconductance
 ----------------
 
-The ``ota_transfer`` bench trims the reference until gm equals 2 pi f0 x 3.873 pF, the equal-bias value for the
-section's C1 = 5 pF and C2 = 3 pF, at f0 = 100 Hz, 1 kHz and 10 kHz. It holds OUT at 1.2 V and steps INP by 5 mV
+The ``ota_transfer`` bench trims the reference until gm equals 2 pi f0 x 7.348 pF, the equal-bias value for the
+section's C1 = 9 pF and C2 = 6 pF, at f0 = 100 Hz, 1 kHz and 10 kHz. It holds OUT at 1.2 V and steps INP by 5 mV
 each way around INN = 1.2 V. The tail is eight times the reference, and Ib / gm is that tail over the OTA's gm,
-so it includes the real gain of the output mirror. All figures come from ``make ota-char`` (``signoff sim
-signoff/sos_sky130.toml ota_transfer op_margin coupling_ac``) on the extracted netlist.
+so it includes the real gain of the output mirror. All figures come from ``signoff sim signoff/sos_sky130.toml
+ota_transfer`` on the extracted netlist of the sizing of commit e9367dc, the bench that ``make ota-char`` runs
+with op_margin and coupling_ac.
 
 ==============  ===========  =====================  =====================  =====================
 Corner          f0           gm (nS)                Tail (nA)              Ib / gm (V)
 ==============  ===========  =====================  =====================  =====================
-tt              100 Hz       2.434                  2.163                  0.889
-tt              1 kHz        24.34                  22.13                  0.909
-tt              10 kHz       243.3                  238.5                  0.980
-ss_cold_low     100 Hz       2.434                  1.962                  0.806
-ss_cold_low     1 kHz        24.33                  20.23                  0.831
-ss_cold_low     10 kHz       243.3                  219.3                  0.901
-ff_hot_high     100 Hz       2.434                  2.466                  1.014
-ff_hot_high     1 kHz        24.34                  25.17                  1.034
-ff_hot_high     10 kHz       243.3                  267.7                  1.100
+tt              100 Hz       4.617                  2.987                  0.647
+tt              1 kHz        46.17                  30.84                  0.668
+tt              10 kHz       461.7                  329.8                  0.714
+ss_cold_low     100 Hz       4.617                  2.736                  0.593
+ss_cold_low     1 kHz        46.17                  28.54                  0.618
+ss_cold_low     10 kHz       461.7                  303.4                  0.657
+ff_hot_high     100 Hz       4.617                  3.338                  0.723
+ff_hot_high     1 kHz        46.17                  34.44                  0.746
+ff_hot_high     10 kHz       461.7                  366.2                  0.793
 ==============  ===========  =====================  =====================  =====================
 
 On the schematic at tt and 1 kHz, the probe deck ``tests/cases/ota_transfer_probe.sp`` reads a core gm of
-25.84 nS from the diode currents and an output mirror gain of 0.942, so the core's own tail over gm is 0.856 V
-(``OTA_RUN_DIR=/tmp/probe sh benches/ota/run.sh tests/cases/ota_transfer_probe.sp tt``). The first plan
-expected 0.53 V to 0.62 V for the core before the bump transistors. The bump transistors take part of the
-tail, and the mirror gain below 1 comes from the drain voltage of the output mirrors' lower devices, about
-0.1 V at this bias.
+49.76 nS from the diode currents and an output mirror gain of 0.928, so the core's own tail over gm is 0.620 V
+(``OTA_RUN_DIR=/tmp/probe sh benches/ota/run.sh tests/cases/ota_transfer_probe.sp tt`` on commit e9367dc).
+The first plan expected 0.53 V to 0.62 V for the core before the bump transistors. With the wide NMOS diodes
+the bump transistors take only about 6 % of the tail, and the mirror gain below 1 comes from the drain voltage
+of the output mirrors' lower devices, about 0.1 V at this bias.
 
 Operating-point margins
 -----------------------
 
 The ``op_margin`` bench runs the OTA as a unity-gain follower with the input at 1.1 V, 1.2 V and 1.3 V, the
 peaks of a 100 mV tone around the section's input level. It steps the bias over seven points from f0 = 100 Hz
-to 10 kHz, trimmed on 5.6 pF, which is 5 pF at its high corner and more current than the section needs. It
+to 10 kHz, trimmed on 10 pF, which is the section's C1 of 9 pF at its high corner, rounded up. It
 reports the largest forward bias of the pair's source over the lower well and the least voltage from VDD to
 the pair's source. The bounds are the project's rows ``source_well_bias`` and ``tail_headroom`` in
 ``signoff/sos_sky130.toml``, which signoff holds at every locked corner on the extracted netlist.
@@ -150,13 +151,13 @@ the pair's source. The bounds are the project's rows ``source_well_bias`` and ``
 ==============  =======================  =============  ==================  =============
 Corner          Forward bias, max (V)    Bound          Headroom, min (V)   Bound
 ==============  =======================  =============  ==================  =============
-tt              0.101                    at most 0.25   0.555               at least 0.2
-ss_cold_low     0.185                    at most 0.25   0.291               at least 0.2
-ff_hot_high     -0.016                   at most 0.25   0.855               at least 0.2
+tt              0.073                    at most 0.25   0.584               at least 0.2
+ss_cold_low     0.163                    at most 0.25   0.313               at least 0.2
+ff_hot_high     -0.055                   at most 0.25   0.894               at least 0.2
 ==============  =======================  =============  ==================  =============
 
 Every worst point is at f0 = 10 kHz, the forward bias at an input of 1.1 V and the headroom at 1.3 V. Figures
-from ``make ota-char``.
+from ``signoff sim signoff/sos_sky130.toml op_margin`` on commit e9367dc with the bench's 10 pF.
 
 Peak gain in the section's loop
 -------------------------------
@@ -170,14 +171,14 @@ from the pair's well coupling and the pole of the diode nodes, as the well-coupl
 ==============  ==========  =========  ===========
 Corner          Peak (dB)   f0 (Hz)    IB (nA)
 ==============  ==========  =========  ===========
-tt              1.629       1001.1     3.88
-ss_cold_low     1.516       1000.7     3.94
-ff_hot_high     1.731       1000.4     3.94
+tt              1.874       1000.3     2.81
+ss_cold_low     1.739       1000.4     2.88
+ff_hot_high     1.993       1000.2     2.81
 ==============  ==========  =========  ===========
 
-Figures from ``make ota-char`` and ``signoff run signoff/sos_sky130.toml`` on commit 3192012, whose OTA
-channels keep the VDD followers apart. The transfer and margin tables above read the same on that commit to
-the last digit shown, because the extracted netlist adds capacitance only.
+Figures from ``signoff sim signoff/sos_sky130.toml coupling_ac`` on the sizing of commit e9367dc. The bench
+keeps the first plan's 5 pF and 3 pF, which give the lag a larger share of C1 than the section's 9 pF and
+6 pF, so this peak stands above the section's own.
 
 Limits of these figures
 -----------------------
@@ -186,8 +187,7 @@ The extracted netlist carries capacitance only, so the DC figures above match th
 The margins cover the inputs at the tone's peaks with both wells equal. Near resonance the section's inner
 nodes swing more than the tone, and a well that drops further than 1.1 V takes the source-well forward bias
 past what this bench sees. The section's inner_margin bench measures that case in place, on the extracted
-section with a 100 mV tone at f0. Its worst figure is 0.229 V, at ss_cold_low with f0 = 10 kHz (section
-datasheet, Source-well margin at the inner nodes).
+section with a 100 mV tone at f0 (section datasheet, Source-well margin at the inner nodes).
 
 On ihp-sg13g2
 =============

@@ -20,7 +20,7 @@ CASES = Path(__file__).parent / "cases"
 PROBE = CASES / "ota_transfer_probe.sp"
 TOLERANCE = 0.02
 GM_AGREEMENT = 0.005
-SECTION_C = 3.873e-12
+SECTION_C = 7.348e-12
 POINTS = ((1, 100), (2, 1000), (3, 10000))
 
 
@@ -55,7 +55,7 @@ def probe_names():
 # Transconductance
 
 def test_transfer_recovers_known_gm(tmp_path):
-    # The bench trims the reference to gm = 2 pi f0 C with C = 3.873 pF. The fixture mirrors eight
+    # The bench trims the reference to gm = 2 pi f0 C with C = 7.348 pF. The fixture mirrors eight
     # times the reference into its tail, splits it with a core Ib/gm of 0.5 V and drives the output
     # with a gain of 3, so gm = 3 * 2 * Itail and the OTA's Ib/gm is 1/6 V.
     values = figures(run_bench(TRANSFER, CASES / "ota_gm_fixture.spice", tmp_path), transfer_names())
@@ -136,13 +136,13 @@ def test_transfer_of_swapped_inputs_fails(tmp_path):
 
 def test_op_recovers_set_margins(tmp_path):
     # The fixture has gm = 2 S per ampere of reference, so the bench trims the reference to
-    # pi f0 C with C = 5.6 pF. It sets VS = 1.4 V + 0.9 (VINP - 1.2 V) + 1 mV per nA of reference
+    # pi f0 C with C = 10 pF. It sets VS = 1.4 V + 0.9 (VINP - 1.2 V) + 1 mV per nA of reference
     # and OUT = INN = VINP - 5 mV, so the lower well is INN, and VDD is 1.8 V at tt.
     names = ["fwd_bias_max_v", "fwd_bias_f0_hz", "fwd_bias_iref_na", "fwd_bias_vin_v",
              "headroom_min_v", "headroom_f0_hz", "headroom_iref_na", "headroom_vin_v"]
     values = figures(run_bench(OP, CASES / "ota_margin_fixture.spice", tmp_path), names)
 
-    reference_na = math.pi * 10000 * 5.6e-12 * 1e9
+    reference_na = math.pi * 10000 * 10e-12 * 1e9
     source_shift_v = 1e-3 * reference_na
     forward_bias_v = 1.4 + 0.9 * (1.1 - 1.2) + source_shift_v - (1.1 - 0.005)
     headroom_v = 1.8 - (1.4 + 0.9 * (1.3 - 1.2) + source_shift_v)

@@ -28,8 +28,8 @@ OFFSET_FIGURES = ["gm_ns", "iref_na", "vos_mv"]
 # Lines in which each ihp-sg13g2 deck may differ from its sky130A original
 CHANGED = {
     "transfer.sp": {
-        "sky130A": ["* C is the geometric mean of C1 = 5 pF and C2 = 3 pF, the equal-bias value for the section.",
-                    ".param cint=3.873p step=5m", ".param ratio=8",
+        "sky130A": ["* C is the geometric mean of C1 = 9 pF and C2 = 6 pF, the equal-bias value for the section.",
+                    ".param cint=7.348p step=5m", ".param ratio=8",
                     ".options abstol=1e-16 reltol=1e-6 vntol=1e-9 gmin=1e-15",
                     "vinn inn 0 1.2", "vout out 0 1.2"],
         "ihp-sg13g2": ["* C is the geometric mean of C1 = 4.25 pF and C2 = 1.25 pF, the equal-bias value for the section.",
@@ -41,7 +41,7 @@ CHANGED = {
                        ".options abstol=1e-15 gmin=1e-15", "vinn inn 0 0.6", "vout out 0 0.6"],
     },
     "op.sp": {
-        "sky130A": ["* Integrating capacitor of 5 pF at its high corner, rounded up", ".param cint=5.6p step=5m",
+        "sky130A": ["* Integrating capacitor C1 of 9 pF at its high corner, rounded up", ".param cint=10p step=5m",
                     ".options abstol=1e-16 reltol=1e-6 vntol=1e-9 gmin=1e-15",
                     "vcinn cinn 0 1.2", "vcout cout 0 1.2", "vin inp 0 1.2", "  dc vin 1.1 1.3 0.1"],
         "ihp-sg13g2": ["* Integrating capacitor C1 of 4.25 pF at its high corner of 4.675 pF, rounded up",

@@ -1,7 +1,7 @@
 wlr_ota op_margin: source-well forward bias and tail headroom
 
-* Integrating capacitor of 5 pF at its high corner, rounded up
-.param cint=5.6p step=5m
+* Integrating capacitor C1 of 9 pF at its high corner, rounded up
+.param cint=10p step=5m
 .csparam cint={cint}
 .csparam step={step}
 

@@ -1,8 +1,8 @@
 wlr_ota transfer: gm and Ib/gm at three tails
 
 * Bias for gm = 2 pi f0 C at f0 = 100 Hz, 1 kHz and 10 kHz
-* C is the geometric mean of C1 = 5 pF and C2 = 3 pF, the equal-bias value for the section.
-.param cint=3.873p step=5m
+* C is the geometric mean of C1 = 9 pF and C2 = 6 pF, the equal-bias value for the section.
+.param cint=7.348p step=5m
 .csparam cint={cint}
 .csparam step={step}
 

@@ -1,15 +1,20 @@
 """Admittance deck of one OTA"""
 
 import sys
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+KIT_FILE = HERE.parents[1] / "echolattice" / "kits" / "sky130A.toml"
 
 sys.path.insert(0, str(HERE))
 from deck_parts import CIRCUIT, TRIM_SETTINGS, deck, indent, trim  # noqa: E402
 
 TARGETS = ((1000, "1khz"), (100, "100hz"), (10000, "10khz"))
-C1_F = 5e-12
+
+# Take C1 of the default section from the kit's section table
+_SECTION = tomllib.loads(KIT_FILE.read_text())["section"]
+C1_F = _SECTION["c1_units"] * _SECTION["unit_pf"] * 1e-12
 FAILED_GM_NS = 0
 FAILED_CAPACITANCE_FF = 1000000
 

@@ -1,7 +1,7 @@
 wlr_ota transfer probe: tail, core gm and output gain from device currents
 
 * Bias for gm = 2 pi f0 C at f0 = 100 Hz, 1 kHz and 10 kHz, as in the transfer bench
-.param cint=3.873p step=5m
+.param cint=7.348p step=5m
 .csparam cint={cint}
 .csparam step={step}
 
