@@ -1,5 +1,6 @@
 """Corner-crossing study: deck rewriting, figures, picks, statistics and failed runs"""
 
+import argparse
 import csv
 import importlib.util
 import math
@@ -155,6 +156,46 @@ def test_a_mismatch_deck_in_another_form_is_refused(changed):
     print(f"changing '{changed[0].strip()}' before switching mismatch on")
     with pytest.raises(study.StudyError):
         study.rewrite_mismatch(TT_DECK.replace(changed[0], changed[1], 1), 5)
+
+
+# signoff's reference runs
+
+def test_the_crossings_leave_signoffs_mismatch_rows_out(tmp_path, monkeypatch):
+    print("starting the crossings mode with signoff sim stubbed")
+    calls = []
+
+    def stub(config, benches, out, cores, extra=()):
+        calls.append((list(benches), list(extra)))
+        raise study.StudyError("stub")
+
+    monkeypatch.setattr(study, "signoff_sim", stub)
+    args = argparse.Namespace(only=None, cores=1, config=Path("nokit.toml"))
+    with pytest.raises(study.StudyError, match="stub"):
+        study.run_crossings(args, {"corners": LOCKED}, "sky130A", tmp_path, "stub")
+    assert calls == [(list(study.BENCHES), ["--samples", "0"])]
+
+
+def sample_folders(reference, names):
+    for name in names:
+        (reference / "spec" / "ac" / name).mkdir(parents=True)
+
+
+@pytest.mark.parametrize("names", [
+    ["tt", "ff_hot_high", "ff_hot_high_sample_1", "ss_cold_low", "ss_cold_low_sample_1", "sf_sample_1"],
+    ["ss_cold_low_sample_1", "ss_cold_low", "tt", "ff_hot_high_sample_1", "ff_hot_high"],
+])
+def test_the_mismatch_check_runs_where_signoff_drew_samples(tmp_path, names):
+    print(f"finding signoff's sampled corners among {names}")
+    sample_folders(tmp_path, names)
+    assert study.sampled_corners(tmp_path, "ac", LOCKED) == ["ss_cold_low", "ff_hot_high"]
+
+
+def test_the_mismatch_check_without_signoff_samples_fails(tmp_path):
+    sample_folders(tmp_path, ["tt", "ss_cold_low", "ff_hot_high", "tt_sample_x"])
+    with pytest.raises(study.StudyError, match="drew no mismatch sample of ac"):
+        study.sampled_corners(tmp_path, "ac", LOCKED)
+    with pytest.raises(study.StudyError, match="drew no mismatch sample of ac"):
+        study.sampled_corners(tmp_path / "missing", "ac", LOCKED)
 
 
 # Figures

@@ -436,6 +436,14 @@ def reference_figures(folder, expected):
     return parse_figures(log, expected, f"signoff's run in {folder}")
 
 
+def sampled_corners(reference, bench, locked):
+    """The locked corners, in the configuration's order, at which signoff drew mismatch samples of the bench."""
+    corners = [name for name in locked if (reference / "spec" / bench / f"{name}_sample_1").is_dir()]
+    if not corners:
+        raise StudyError(f"signoff sim drew no mismatch sample of {bench} at any locked corner under {reference}")
+    return corners
+
+
 def spice_folder(reference):
     """signoff's folder of .spiceinit, which must hold ngspice to one thread."""
     folder = reference / "spice"
@@ -621,8 +629,9 @@ def run_crossings(args, config, kit, out, command):
           f"checked against signoff at {', '.join(extremes)}", flush=True)
 
     # Get signoff's decks and figures at the locked corners
+    # Leave signoff's mismatch rows out with --samples 0, since the study never reads their samples.
     reference = out / "reference"
-    signoff_sim(args.config, list(BENCHES), reference, args.cores)
+    signoff_sim(args.config, list(BENCHES), reference, args.cores, ["--samples", "0"])
     spice_dir = spice_folder(reference)
     for name in locked:
         for bench in BENCHES:
@@ -766,25 +775,28 @@ def run_mismatch(args, config, kit, out, command):
     print(f"mismatch on {kit}: {args.samples} samples, seeds {seeds[0]} to {seeds[-1]}, at {', '.join(names)}, "
           f"on {args.cores} cores", flush=True)
 
-    # Get signoff's decks, and two of its mismatch samples at the base corner as the check
+    # Get signoff's decks, and two of its mismatch samples at each corner where its rows draw them as the check
     reference = out / "reference_mismatch"
     signoff_sim(args.config, [MISMATCH_BENCH], reference, args.cores, ["--samples", str(len(CHECK_SEEDS))])
     spice_dir = spice_folder(reference)
     source = reference_run(reference, MISMATCH_BENCH, BASE_CORNER)
     record = provenance(source / "cells.spice")
     tt_deck = (source / "run.sp").read_text()
+    checked = sampled_corners(reference, MISMATCH_BENCH, locked)
 
     # Write the check runs, whose decks must equal signoff's samples word for word
     jobs, checks = [], {}
-    for seed in CHECK_SEEDS:
-        theirs = reference_run(reference, MISMATCH_BENCH, f"{BASE_CORNER}_sample_{seed}")
-        deck = rewrite_mismatch(tt_deck, seed, str(source / "run.sp"))
-        if deck != (theirs / "run.sp").read_text():
-            raise StudyError(f"the mismatch deck of seed {seed} differs from signoff's {theirs / 'run.sp'}")
-        run = new_run(out / "mismatch" / "check" / f"seed_{seed}", f"check {BASE_CORNER} seed {seed}",
-                      MISMATCH_BENCH, deck, source / "cells.spice", config, base, seed)
-        checks[seed] = (run, theirs)
-        jobs.append(run)
+    for corner in checked:
+        nominal = reference_run(reference, MISMATCH_BENCH, corner)
+        for seed in CHECK_SEEDS:
+            theirs = reference_run(reference, MISMATCH_BENCH, f"{corner}_sample_{seed}")
+            deck = rewrite_mismatch((nominal / "run.sp").read_text(), seed, str(nominal / "run.sp"))
+            if deck != (theirs / "run.sp").read_text():
+                raise StudyError(f"the mismatch deck of seed {seed} differs from signoff's {theirs / 'run.sp'}")
+            run = new_run(out / "mismatch" / "check" / corner / f"seed_{seed}", f"check {corner} seed {seed}",
+                          MISMATCH_BENCH, deck, nominal / "cells.spice", config, locked[corner], seed)
+            checks[corner, seed] = (run, theirs)
+            jobs.append(run)
 
     # Write the samples
     samples = {}
@@ -805,7 +817,7 @@ def run_mismatch(args, config, kit, out, command):
             samples[name].append((seed, run))
             jobs.append(run)
     print(f"wrote {len(jobs)} decks under {out / 'mismatch'}; the check decks equal signoff's samples "
-          f"{', '.join(map(str, CHECK_SEEDS))} at {BASE_CORNER}", flush=True)
+          f"{', '.join(map(str, CHECK_SEEDS))} at {', '.join(checked)}", flush=True)
 
     # Run them
     started = time.monotonic()
@@ -816,19 +828,19 @@ def run_mismatch(args, config, kit, out, command):
 
     # Check against signoff's samples
     check_lines, check_failed = [], False
-    for seed, (run, theirs) in checks.items():
+    for (corner, seed), (run, theirs) in checks.items():
         expected = BENCHES[MISMATCH_BENCH]
         if run.figures is None:
-            check_lines.append(f"seed {seed} at {BASE_CORNER}: failed, so it cannot be compared with signoff")
+            check_lines.append(f"seed {seed} at {corner}: failed, so it cannot be compared with signoff")
             check_failed = True
             continue
         misses = compare(run.figures, reference_figures(theirs, expected), expected)
         if misses:
-            check_lines.append(f"seed {seed} at {BASE_CORNER} differs from signoff's sample: {'; '.join(misses)}")
+            check_lines.append(f"seed {seed} at {corner} differs from signoff's sample: {'; '.join(misses)}")
             check_failed = True
         else:
             difference = largest_difference(run.figures, reference_figures(theirs, expected), expected)
-            check_lines.append(f"seed {seed} at {BASE_CORNER} matches signoff's sample {seed}, largest relative "
+            check_lines.append(f"seed {seed} at {corner} matches signoff's sample {seed}, largest relative "
                                f"difference {difference:.1e}")
     print("\ncheck against signoff's mismatch samples")
     for line in check_lines:
