@@ -207,72 +207,49 @@ VIN there.
 Results after extraction
 ------------------------
 
-All figures in this table come from ``signoff run signoff/sos_sky130.toml`` on commit 3192012, which
-simulates the section's extracted netlist. The locked corners ss_cold_low and ff_hot_high also move the MIM
-capacitance to its high and low ends. Rows marked "project" are the project's own, and "stretch" rows gate
-nothing.
+The figures in this table come from ``signoff run signoff/sos_sky130.toml`` on the sizing of commit e9367dc,
+which simulates the section's extracted netlist. The locked corners ss_cold_low and ff_hot_high also move the
+MIM capacitance to its high and low ends. Rows marked "project" are the project's own, and "stretch" rows gate
+nothing. That run was made on a machine loaded with two other studies, and the tune, thd, noise and ratio
+benches ran past signoff's 30-minute limit, so their rows read "not measured" here. The figures given for them
+come from the lines those runs had printed when they were stopped, as the notes under the table say.
 
 =========================  ===================  =========  ===========  ===========
 Row                        Limit                tt         ss_cold_low  ff_hot_high
 =========================  ===================  =========  ===========  ===========
-peak_gain (dB)             0.25 to 2.25         1.366      1.251        1.469
-peak_100hz (dB, project)   0.25 to 2.25         1.100      0.997        1.193
-peak_10khz (dB, project)   0.25 to 2.25         1.787      1.617        1.938
-f0_min (Hz)                at most 100          13.33      13.30        13.34
-f0_max (Hz)                at least 10000       44500      44439        32972
-thd_amplitude (mV)         at least 100         145.1      121.5        182.2
-psrr_1k (dB)               at least 40          43.63      43.50        43.29
-supply_current (nA)        at most 200          121.2      122.7        123.8
-safe_ratio_peak (dB,       at most 4.5          3.84       3.61         4.05
-project)
-ring_down (project)        at most 0.5          5.0e-5     5.0e-5       5.0e-5
-dynamic_range (dB,         at least 60          52.74      52.14        53.53
-stretch)
-psrr_1m (dB, stretch)      at least 40          3.81       3.74         3.82
+peak_gain (dB)             0.25 to 2.25         1.137      1.061        1.196
+peak_100hz (dB, project)   0.25 to 2.25         0.974      0.911        1.027
+peak_10khz (dB, project)   0.25 to 2.25         1.388      1.276        1.488
+f0_min (Hz)                at most 100          10.78      10.54        11.21
+f0_max (Hz)                at least 10000       not        not          not
+                                                measured   measured     measured
+thd_amplitude (mV)         at least 100         above 113  above 113    above 160
+psrr_1k (dB)               at least 40          44.33      43.38        44.51
+supply_current (nA)        at most 200          175.9      182.3        176.9
+safe_ratio_peak (dB,       at most 4.5          at least   2.99         3.26
+project)                                        2.43
+ring_down (project)        at most 0.5          not        not          not
+                                                measured   measured     measured
+dynamic_range (dB,         at least 60          not        not          not
+stretch)                                        measured   measured     measured
+psrr_1m (dB, stretch)      at least 40          2.53       2.52         2.47
 =========================  ===================  =========  ===========  ===========
 
-The offset row holds at tt over 40 mismatch samples of the extracted netlist. Their mean is -0.97 mV and their
-sigma 3.40 mV, so mean - 3 sigma is -11.18 mV and mean + 3 sigma is 9.24 mV against 15 mV
-(``benches/sos/sample_stats.py`` on the run's offset folder). The area row misses its stretch bound, as the
-Layout section explains.
+The tune bench had printed its points up to 36 nA (6.8 kHz) when it was stopped. Every point from 0.05 nA up
+peaked within the row, so f0_min is the lowest point. The thd search's last complete runs read 0.82 % at
+113 mV at tt, 0.96 % at 113 mV at ss_cold_low and 0.93 % at 160 mV at ff_hot_high, and THD grows with the
+amplitude, so the 1 % amplitude lies above those inputs. The ratio bench had printed the peak at the safe ratio
+at both ends at ss_cold_low and ff_hot_high, and at 100 Hz only at tt. CI measures every one of these rows.
 
-Against the schematic the wiring adds about 0.2 dB to the peak at every f0. It also adds capacitance that the
-trim to 1 kHz pays for with 11 % more bias (3.96 nA against 3.57 nA at tt), which raises the supply by about
-12 nA. The peak keeps at least 0.31 dB from the upper bound at 10 kHz and ff_hot_high. At ff_hot_high the tune
-bench's last point, at 200 nA and 43.6 kHz, peaks at 2.32 dB, so f0_max ends at the point before it, 33.0 kHz.
-At the other corners the range reaches the sweep's end. Supply rejection at 1 kHz keeps 3.3 dB over its row. It
-fell to 30.6 dB in the first draft of the layout, and the supply-rejection study (section After extraction)
-gives the cause and the mend. psrr_1m misses its stretch row by about 36 dB.
+The offset row holds at tt over 40 mismatch samples of the extracted netlist. Their mean is -0.67 mV and their
+sigma 3.50 mV, so mean - 3 sigma is -11.16 mV and mean + 3 sigma is 9.83 mV against 15 mV. The three rows
+``peak_mismatch_100hz``, ``peak_mismatch_1khz`` and ``peak_mismatch_10khz`` hold the peaks over 40 samples at
+ss_cold_low and ff_hot_high. The area row misses its stretch bound, as the Layout section explains.
 
-Results on the schematic
-------------------------
-
-These figures come from ``signoff run signoff/sos_sky130.toml`` on the schematic at commit 312dc41, before
-the layout existed. They show what the wiring moved.
-
-=========================  ===================  =========  ===========  ===========
-Row                        Limit                tt         ss_cold_low  ff_hot_high
-=========================  ===================  =========  ===========  ===========
-peak_gain (dB)             0.25 to 2.25         1.146      1.047        1.235
-peak_100hz (dB, project)   0.25 to 2.25         0.899      0.812        0.973
-peak_10khz (dB, project)   0.25 to 2.25         1.564      1.408        1.700
-f0_min (Hz)                at most 100          14.82      14.64        15.03
-f0_max (Hz)                at least 10000       49173      48649        48789
-thd_amplitude (mV)         at least 100         148.2      123.6        186.7
-psrr_1k (dB)               at least 40          51.33      49.28        52.60
-supply_current (nA)        at most 200          109.3      111.8        110.3
-safe_ratio_peak (dB,       at most 4.5          3.55       3.33         3.76
-project)
-ring_down (project)        at most 0.5          5.0e-5     5.0e-5       5.0e-5
-dynamic_range (dB,         at least 60          52.57      51.99        53.32
-stretch)
-psrr_1m (dB, stretch)      at least 40          7.20       6.77         7.61
-=========================  ===================  =========  ===========  ===========
-
-On the schematic the offset row's 40 samples at tt read a mean of -1.72 mV and a sigma of 4.30 mV, so the
-lower 3 sigma bound is -14.63 mV. The tuning range covered the whole bias sweep at every corner, so f0_min and f0_max were
-set by the sweep's ends at 0.05 nA and 200 nA. psrr_1m misses its stretch row on both netlists, because at
-1 MHz VIN itself reaches VOUT only at about -39 dB through the OTAs' capacitances.
+Against the schematic the wiring adds 0.11 dB to 0.12 dB to the peak at tt (the final attempt of the sizing
+attempts for the section's peak reads 0.862 dB, 1.016 dB and 1.267 dB on the schematic). Supply rejection at
+1 kHz keeps 3.4 dB over its row. psrr_1m misses its stretch row by about 37 dB, because at 1 MHz VIN itself
+reaches VOUT only through the OTAs' capacitances.
 
 Frequency response
 ~~~~~~~~~~~~~~~~~~
@@ -285,7 +262,8 @@ Frequency response
 The plot is drawn by ``benches/sos/datasheet_plots.py`` from the trimmed responses that the ac bench writes.
 ``make datasheet-plots`` reruns the ac and thd benches at every corner with ``signoff sim`` on the extracted
 netlist and reads the samples of ``make mc-long``. The three plots on this page come from that target on
-commit f09df35, which took 10 min 41 s.
+commit f09df35, which took 10 min 41 s. That is the first sizing, with C1 = 5 pF and C2 = 2.75 pF, and the
+plots were not drawn again for the resized section.
 
 Distortion and noise
 ~~~~~~~~~~~~~~~~~~~~
@@ -297,8 +275,8 @@ Distortion and noise
 
 THD is almost all second harmonic and grows in proportion to the amplitude, from 0.07 % at 10 mV at tt. The
 plot and the harmonics come from ``make datasheet-plots`` on the extracted netlist of commit f09df35. The
-noise bench reads the following on the extracted netlist (``signoff run signoff/sos_sky130.toml`` on commit
-3192012).
+noise bench read the following on the extracted netlist of the first sizing (``signoff run
+signoff/sos_sky130.toml`` on commit 3192012). The resized section's noise bench has not completed a run.
 
 ==============================  =========  ===========  ===========
 Figure, f0 trimmed to 4 kHz     tt         ss_cold_low  ff_hot_high
@@ -318,11 +296,12 @@ Offset
    the row's 15 mV in red.
 
 ``make mc-long`` runs the offset bench with 300 samples at tt, outside CI, and prints the mean and sigma with
-``benches/sos/sample_stats.py``. On the extracted netlist of commit f09df35 it read a mean of -0.50 mV and a
-sigma of 4.10 mV, which puts the 3 sigma bounds at -12.79 mV and 11.79 mV. The row's 40 samples of the
-sign-off run read a sigma 17 % lower, 3.40 mV, which lies at the low edge of the spread that 40 samples give,
-so the 300-sample figure is the one to plan with. On the schematic the 300 samples had read a mean of -0.83 mV
-and a sigma of 4.00 mV. Only OTA1 reaches VOUT at DC, so the offset is that of OTA1's pair and mirrors.
+``benches/sos/sample_stats.py``. On the extracted netlist of the first sizing (commit f09df35) it read a mean
+of -0.50 mV and a sigma of 4.10 mV, which puts the 3 sigma bounds at -12.79 mV and 11.79 mV, and the plot
+shows those samples. The target has not been run on the resized section. Only OTA1 reaches VOUT at DC, so the
+offset is that of OTA1's pair and mirrors. On the resized section the gate steps of the sizing attempts study
+predict a sigma of 3.40 mV on the schematic, against 3.98 mV for the first sizing, and the sign-off run's 40
+extracted samples read 3.50 mV (Results after extraction).
 
 Lag of the OTA
 ~~~~~~~~~~~~~~
@@ -384,23 +363,22 @@ wells at 1.1 V and 1.3 V. In the section, V1 and VOUT swing further than VIN nea
 wells differ, so the inner_margin bench measures the bias in place. OTA1's wells are VIN and VOUT, and OTA2's
 are V1 and VOUT. The row inner_source_well_bias allows at most 0.25 V.
 
-The figures below come from ``signoff sim signoff/sos_sky130.toml inner_margin --out /tmp/inner/run_CORNER
---corner CORNER`` on the extracted section, run once for each corner. Each is the largest forward bias over
-the kept cycle, in volts, and a negative figure means that the source stays under both wells.
+The figures below come from the inner_margin bench of ``signoff run signoff/sos_sky130.toml`` on the sizing
+of commit e9367dc, on the extracted section. Each is the largest forward bias over the kept cycle, in volts,
+and a negative figure means that the source stays under both wells.
 
 =====================  =========  ===========  ===========
 Forward bias (V)       tt         ss_cold_low  ff_hot_high
 =====================  =========  ===========  ===========
-OTA1, f0 = 1 kHz       -0.031     0.066        -0.169
-OTA2, f0 = 1 kHz       -0.018     0.077        -0.156
-OTA1, f0 = 10 kHz      0.132      0.220        0.007
-OTA2, f0 = 10 kHz      0.142      0.229        0.019
-fwd_bias_max_v         0.142      0.229        0.019
+OTA1, f0 = 1 kHz       -0.071     0.034        -0.222
+OTA2, f0 = 1 kHz       -0.055     0.048        -0.205
+OTA1, f0 = 10 kHz      0.091      0.187        -0.046
+OTA2, f0 = 10 kHz      0.105      0.199        -0.031
+fwd_bias_max_v         0.105      0.199        -0.031
 =====================  =========  ===========  ===========
 
-Every corner meets the row, and the least margin is 21 mV, at ss_cold_low. At each corner the largest bias is
-OTA2's at 10 kHz, near the low peak of V1, which is its lower well there. At 10 kHz both sources sit 147 mV to
-169 mV higher than at 1 kHz, at eleven times the bias (43.55 nA against 3.96 nA at tt). Over the kept cycles V1
-swings 267 mV to 295 mV and VOUT 219 mV to 246 mV peak to peak, against 200 mV on VIN. The deck also measures
-each OTA's largest bias on the simulated points with ngspice, and those measures agree with the post script's
-figures within 1 uV.
+Every corner meets the row, and the least margin is 51 mV, at ss_cold_low. At each corner the largest bias is
+OTA2's at 10 kHz, near the low peak of V1, which is its lower well there. The wide NMOS diodes put the pair's
+gates, and with them its sources, lower than on the first sizing, which left 21 mV at the same point. The deck
+also measures each OTA's largest bias on the simulated points with ngspice, and the post script's figures are
+checked against those measures by the bench's tests.

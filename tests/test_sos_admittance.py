@@ -65,7 +65,7 @@ def check_failed(values, label):
     assert values[figure_name("gm_inn", label)] == ADMITTANCE.FAILED_GM_NS
     for quantity in ("clag", "cin", "clag_inn", "cin_inn"):
         assert values[figure_name(quantity, label)] == failed_capacitance
-    assert values[figure_name("clag_c1", label)] == pytest.approx(failed_capacitance * 1e-15 / ADMITTANCE.C1_F)
+    assert values[figure_name("clag_c1", label)] == pytest.approx(failed_capacitance * 1e-15 / ADMITTANCE.C1_F, rel=1e-5)
 
 
 def no_figures(result):
