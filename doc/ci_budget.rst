@@ -114,7 +114,7 @@ The figures above come from the run of 61a1470. Since then, three project rows h
 mismatch (``peak_mismatch_100hz``, ``peak_mismatch_1khz`` and ``peak_mismatch_10khz``). They share one set of
 runs, the ac bench over 40 samples at ss_cold_low and at ff_hot_high, which is 80 runs. At the 39 s that one
 ac run took in the run of 61a1470, they add about 3,100 core-seconds, or about 6.5 minutes of the eight cores.
-No crossing of the specification's ranges misses a row on the resized section, so no crossing row runs in CI.
+No crossing row is in the configuration yet.
 The unit tests now run on every core (pytest-xdist), which the run of 61a1470 did not. The next CI run renews
 this page with measured figures.
 
