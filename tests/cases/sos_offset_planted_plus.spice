@@ -5,6 +5,6 @@
 VPLANT INP1 VIN dc 5m
 x1 VDD VSS INP1 VOUT V1 IB1 wlr_ota
 x2 VDD VSS V1 VOUT VOUT IB2 wlr_ota
-XC1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=20 m=20
-XC2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=11 m=11
+XC1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=36 m=36
+XC2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=24 m=24
 .ends
