@@ -133,6 +133,13 @@ Findings
        followers beside VDD and over n-wells. After extraction the row reads 43.29 dB to 43.63 dB, and
        43.38 dB to 44.51 dB on the resized section.
      - Met
+   * - DR3, DR10
+     - major
+     - The section misses supply_current at 70 C on ss with res and cap high. Capacitance from IB1 or IB2 to
+       VSS lowers psrr_1k.
+     - No circuit change. The section's datasheet states both.
+     - ``brief:study:sos_corner_crossings`` in ``signoff/pending``
+     - Open
    * - DR11
      - major
      - Two extracted first OTAs peaked at 2.21 dB at f0 = 10 kHz and ff_hot_high, 0.04 dB under the row.

@@ -32,7 +32,8 @@ IB2    bias       OTA2's reference current, drawn out of the pin by an external 
 
 Each IB pin is the gate and drain of a PMOS diode from VDD inside its OTA, so the tail current does not depend
 on VDD to first order. You set f0 with IB1 = IB2, and you may raise Q by making IB1 larger than IB2 up to the
-safe ratio given below.
+safe ratio given below. Place each sink beside the section, and keep IB1 and IB2 free of capacitance to VSS
+beyond that of a short wire, because the pins must follow VDD. The psrr row is measured with ideal sinks.
 
 Circuit and equations
 ---------------------
@@ -240,6 +241,9 @@ peaked within the row, so f0_min is the lowest point. The thd search's last comp
 113 mV at tt, 0.96 % at 113 mV at ss_cold_low and 0.93 % at 160 mV at ff_hot_high, and THD grows with the
 amplitude, so the 1 % amplitude lies above those inputs. The ratio bench had printed the peak at the safe ratio
 at both ends at ss_cold_low and ff_hot_high, and at 100 Hz only at tt. CI measures every one of these rows.
+
+The supply current row fails at 70 C on ss with high res and cap, which no locked corner holds, and at tt and
+70 C when VOUT drives a next section.
 
 The offset row holds at tt over 40 mismatch samples of the extracted netlist. Their mean is -0.67 mV and their
 sigma 3.50 mV, so mean - 3 sigma is -11.16 mV and mean + 3 sigma is 9.83 mV against 15 mV. The three rows
